@@ -1,0 +1,40 @@
+# One transient run of the whole DCO inside a command bench
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. meas]
+package require meas
+
+namespace eval dco {
+    variable benches [file dirname [file normalize [info script]]]
+    variable count 0
+}
+
+# Write a deck that holds the corner's header and cells, the DUT and its
+# stimulus, then the given .params; run it and return the raw file's data.
+# Every run has its own deck and raw file.
+proc dco::run {name params stop {save {v(rf_out) v(ro_clk) i(vsupply)}}} {
+    variable benches
+    variable count
+    incr count
+    set folder $::env(SIGNOFF_DIR)
+    set deck [file join $folder $name.sp]
+    set raw [file join $folder $name.raw]
+    set lines [list "* $name" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include [file join $benches stimulus.sp]" \
+        ".include [file join $benches dut.sp]"]
+    dict for {key value} $params {
+        lappend lines ".param $key=$value"
+    }
+    lappend lines ".tran 5p $stop" ".control" "run" "write $raw $save" ".endc" ".end"
+    set channel [open $deck w]
+    puts $channel [join $lines \n]
+    close $channel
+    meas::run_ngspice $deck $raw -log [file join $folder $name.log]
+    return [meas::read_raw $raw]
+}
+
+# output frequency over the settled part of a run
+proc dco::frequency {raw vdd {settle 10e-9}} {
+    set time [meas::vector $raw time]
+    return [meas::frequency $time [meas::vector $raw rf_out] [expr {$vdd / 2.0}] -after $settle -min_edges 16]
+}

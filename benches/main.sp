@@ -1,0 +1,10 @@
+* main: the whole DCO started by enable, at the code for 2.440 GHz at tt
+.include stimulus.sp
+.include dut.sp
+.param coarse_code=13 medium_code=14
+
+.tran 5p 25n
+.control
+run
+write main.raw v(rf_out) v(en) i(vsupply)
+.endc

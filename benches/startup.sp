@@ -1,0 +1,17 @@
+* startup: start from enable at code (0,0), a code step and a second enable
+.include stimulus.sp
+.include dut.sp
+.param coarse_code=0 medium_code=0
+
+* Code steps (0,0) -> (7,63) at 16 ns -> (8,0) at 22 ns, the largest step the
+* search makes. Enable falls at 30 ns and rises again at 31 ns.
+.param coarse_code1=7 medium_code1=63 coarse_code2=8 medium_code2=0 t_code1=16n t_code2=22n
+.param t_disable=30n t_reenable=31n
+
+.tran 5p 45n
+.control
+run
+write startup.raw v(en) v(xdut.vring) v(xdut.xcore.p0) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.p3)
++ v(xdut.xcore.p4) v(xdut.xcore.p5) v(xdut.xcore.p6) v(xdut.xcore.p7) v(xdut.xcore.p8) v(xdut.xcore.p9)
++ v(xdut.xcore.p10) v(xdut.xcore.p11) v(xdut.xcore.p12) v(xdut.xcore.p13) v(xdut.xcore.p14) v(xdut.xcore.p15)
+.endc

@@ -1,0 +1,75 @@
+* supply, reference, enable, code and trim drivers shared by the DCO benches
+* Codes and trims are .params so that a multi-run bench changes only source
+* values, which keeps one mismatch sample across its runs. A bench that steps
+* the code sets the second and third codes and their times.
+.param coarse_code=8 medium_code=32 trim_code0=8 trim_code4=8 trim_code8=8 trim_code12=8
+.param coarse_code1=0 medium_code1=0 coarse_code2=0 medium_code2=0 t_code1=1 t_code2=2
+.param t_enable=1n t_disable=1 t_reenable=2
+.func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
+
+* supply, its current read by the post scripts
+vsupply vdd 0 {vdd}
+
+* 20 uA reference, cascoded source of about 20 MOhm
+iref vdd iref 20u
+rref vdd iref 20meg
+
+* enable through a 1 kOhm driver, 50 ps edges
+ven en_drive 0 pwl(0 0 {t_enable} 0 {t_enable+50p} {vdd} {t_disable} {vdd} {t_disable+50p} 0 {t_reenable} 0 {t_reenable+50p} {vdd})
+ren en_drive en 1k
+
+* code bits, each through 1 kOhm
+vc0 c0_drive 0 pwl(0 {vdd*bit(coarse_code, 1)} {t_code1} {vdd*bit(coarse_code, 1)} {t_code1+50p} {vdd*bit(coarse_code1, 1)} {t_code2} {vdd*bit(coarse_code1, 1)} {t_code2+50p} {vdd*bit(coarse_code2, 1)})
+vc1 c1_drive 0 pwl(0 {vdd*bit(coarse_code, 2)} {t_code1} {vdd*bit(coarse_code, 2)} {t_code1+50p} {vdd*bit(coarse_code1, 2)} {t_code2} {vdd*bit(coarse_code1, 2)} {t_code2+50p} {vdd*bit(coarse_code2, 2)})
+vc2 c2_drive 0 pwl(0 {vdd*bit(coarse_code, 4)} {t_code1} {vdd*bit(coarse_code, 4)} {t_code1+50p} {vdd*bit(coarse_code1, 4)} {t_code2} {vdd*bit(coarse_code1, 4)} {t_code2+50p} {vdd*bit(coarse_code2, 4)})
+vc3 c3_drive 0 pwl(0 {vdd*bit(coarse_code, 8)} {t_code1} {vdd*bit(coarse_code, 8)} {t_code1+50p} {vdd*bit(coarse_code1, 8)} {t_code2} {vdd*bit(coarse_code1, 8)} {t_code2+50p} {vdd*bit(coarse_code2, 8)})
+rc0 c0_drive coarse0 1k
+rc1 c1_drive coarse1 1k
+rc2 c2_drive coarse2 1k
+rc3 c3_drive coarse3 1k
+vm0 m0_drive 0 pwl(0 {vdd*bit(medium_code, 1)} {t_code1} {vdd*bit(medium_code, 1)} {t_code1+50p} {vdd*bit(medium_code1, 1)} {t_code2} {vdd*bit(medium_code1, 1)} {t_code2+50p} {vdd*bit(medium_code2, 1)})
+vm1 m1_drive 0 pwl(0 {vdd*bit(medium_code, 2)} {t_code1} {vdd*bit(medium_code, 2)} {t_code1+50p} {vdd*bit(medium_code1, 2)} {t_code2} {vdd*bit(medium_code1, 2)} {t_code2+50p} {vdd*bit(medium_code2, 2)})
+vm2 m2_drive 0 pwl(0 {vdd*bit(medium_code, 4)} {t_code1} {vdd*bit(medium_code, 4)} {t_code1+50p} {vdd*bit(medium_code1, 4)} {t_code2} {vdd*bit(medium_code1, 4)} {t_code2+50p} {vdd*bit(medium_code2, 4)})
+vm3 m3_drive 0 pwl(0 {vdd*bit(medium_code, 8)} {t_code1} {vdd*bit(medium_code, 8)} {t_code1+50p} {vdd*bit(medium_code1, 8)} {t_code2} {vdd*bit(medium_code1, 8)} {t_code2+50p} {vdd*bit(medium_code2, 8)})
+vm4 m4_drive 0 pwl(0 {vdd*bit(medium_code, 16)} {t_code1} {vdd*bit(medium_code, 16)} {t_code1+50p} {vdd*bit(medium_code1, 16)} {t_code2} {vdd*bit(medium_code1, 16)} {t_code2+50p} {vdd*bit(medium_code2, 16)})
+vm5 m5_drive 0 pwl(0 {vdd*bit(medium_code, 32)} {t_code1} {vdd*bit(medium_code, 32)} {t_code1+50p} {vdd*bit(medium_code1, 32)} {t_code2} {vdd*bit(medium_code1, 32)} {t_code2+50p} {vdd*bit(medium_code2, 32)})
+rm0 m0_drive medium0 1k
+rm1 m1_drive medium1 1k
+rm2 m2_drive medium2 1k
+rm3 m3_drive medium3 1k
+rm4 m4_drive medium4 1k
+rm5 m5_drive medium5 1k
+
+* trim bits, static, each through 1 kOhm
+vt0 t0_drive 0 {vdd*bit(trim_code0, 1)}
+vt1 t1_drive 0 {vdd*bit(trim_code0, 2)}
+vt2 t2_drive 0 {vdd*bit(trim_code0, 4)}
+vt3 t3_drive 0 {vdd*bit(trim_code0, 8)}
+vt4 t4_drive 0 {vdd*bit(trim_code4, 1)}
+vt5 t5_drive 0 {vdd*bit(trim_code4, 2)}
+vt6 t6_drive 0 {vdd*bit(trim_code4, 4)}
+vt7 t7_drive 0 {vdd*bit(trim_code4, 8)}
+vt8 t8_drive 0 {vdd*bit(trim_code8, 1)}
+vt9 t9_drive 0 {vdd*bit(trim_code8, 2)}
+vt10 t10_drive 0 {vdd*bit(trim_code8, 4)}
+vt11 t11_drive 0 {vdd*bit(trim_code8, 8)}
+vt12 t12_drive 0 {vdd*bit(trim_code12, 1)}
+vt13 t13_drive 0 {vdd*bit(trim_code12, 2)}
+vt14 t14_drive 0 {vdd*bit(trim_code12, 4)}
+vt15 t15_drive 0 {vdd*bit(trim_code12, 8)}
+rt0 t0_drive trim0 1k
+rt1 t1_drive trim1 1k
+rt2 t2_drive trim2 1k
+rt3 t3_drive trim3 1k
+rt4 t4_drive trim4 1k
+rt5 t5_drive trim5 1k
+rt6 t6_drive trim6 1k
+rt7 t7_drive trim7 1k
+rt8 t8_drive trim8 1k
+rt9 t9_drive trim9 1k
+rt10 t10_drive trim10 1k
+rt11 t11_drive trim11 1k
+rt12 t12_drive trim12 1k
+rt13 t13_drive trim13 1k
+rt14 t14_drive trim14 1k
+rt15 t15_drive trim15 1k

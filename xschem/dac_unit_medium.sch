@@ -1,0 +1,38 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {medium DAC unit (Im)} 0 -460 0 0 0.3 0.3 {}
+C {iopin.sym} -200 -400 0 0 {name=p1 lab=vdd}
+C {ipin.sym} -200 -370 0 0 {name=p2 lab=vbp}
+C {ipin.sym} -200 -340 0 0 {name=p3 lab=vbc}
+C {ipin.sym} -200 -310 0 0 {name=p4 lab=to_ring_b}
+C {ipin.sym} -200 -280 0 0 {name=p5 lab=to_dump_b}
+C {iopin.sym} -200 -250 0 0 {name=p6 lab=vring}
+C {iopin.sym} -200 -220 0 0 {name=p7 lab=dump}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -350 0 0 {name=MP1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -380 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 80 -350 0 0 {name=l2 lab=vbp}
+C {lab_pin.sym} 120 -320 0 0 {name=l3 lab=cascode_source}
+C {lab_pin.sym} 120 -350 0 0 {name=l4 lab=vdd}
+T {source: 0.5u/1u gives 0.25 uA at Vov 80 mV at every corner, the unit of the whole DAC} 160 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=MP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -280 0 0 {name=l5 lab=cascode_source}
+C {lab_pin.sym} 80 -250 0 0 {name=l6 lab=vbc}
+C {lab_pin.sym} 120 -220 0 0 {name=l7 lab=steer}
+C {lab_pin.sym} 120 -250 0 0 {name=l8 lab=vdd}
+T {cascode: 4x the source width, so it runs near weak inversion and needs only about 70 mV to stay saturated} 160 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -150 0 0 {name=MP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -180 0 0 {name=l9 lab=steer}
+C {lab_pin.sym} 80 -150 0 0 {name=l10 lab=to_ring_b}
+C {lab_pin.sym} 120 -120 0 0 {name=l11 lab=vring}
+C {lab_pin.sym} 120 -150 0 0 {name=l12 lab=vdd}
+T {ring switch: drop is a few mV at 0.25 uA, so the smallest practical width} 160 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -150 0 0 {name=MP4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -180 0 0 {name=l13 lab=steer}
+C {lab_pin.sym} 380 -150 0 0 {name=l14 lab=to_dump_b}
+C {lab_pin.sym} 420 -120 0 0 {name=l15 lab=dump}
+C {lab_pin.sym} 420 -150 0 0 {name=l16 lab=vdd}
+T {dump switch: same size as the ring switch, dumps to vss} 460 -160 0 0 0.2 0.2 {}

@@ -1,0 +1,80 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {DCO bias: vbp and vbc for dco_dac from the 20 uA reference} 0 -760 0 0 0.3 0.3 {}
+C {iopin.sym} -300 -700 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -670 0 0 {name=p2 lab=vss}
+C {iopin.sym} -300 -640 0 0 {name=p3 lab=iref}
+C {opin.sym} -220 -600 0 0 {name=p4 lab=vbp}
+C {opin.sym} -220 -570 0 0 {name=p5 lab=vbc}
+T {reference sink} 0 -260 0 0 0.2 0.2 {}
+T {self-cascode NMOS: the 1u-wide lower device takes about 0.2 V, so iref sits near 0.65 V and a copy holds its current with its drain at the 0.44 V of vbc (ss_cold)} 0 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -150 0 0 {name=MN1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -180 0 0 {name=l1 lab=iref}
+C {lab_pin.sym} 80 -150 0 0 {name=l2 lab=iref}
+C {lab_pin.sym} 120 -120 0 0 {name=l3 lab=ref_mid}
+C {lab_pin.sym} 120 -150 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -50 0 0 {name=MN2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -80 0 0 {name=l5 lab=ref_mid}
+C {lab_pin.sym} 80 -50 0 0 {name=l6 lab=iref}
+C {lab_pin.sym} 120 -20 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 120 -50 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=MN3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -180 0 0 {name=l9 lab=vbp_unfiltered}
+C {lab_pin.sym} 380 -150 0 0 {name=l10 lab=iref}
+C {lab_pin.sym} 420 -120 0 0 {name=l11 lab=vbp_mid}
+C {lab_pin.sym} 420 -150 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -50 0 0 {name=MN4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -80 0 0 {name=l13 lab=vbp_mid}
+C {lab_pin.sym} 380 -50 0 0 {name=l14 lab=iref}
+C {lab_pin.sym} 420 -20 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 420 -50 0 0 {name=l16 lab=vss}
+T {copies of the reference stack, 20 uA each} 400 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -150 0 0 {name=MN5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -180 0 0 {name=l17 lab=vbc_unfiltered}
+C {lab_pin.sym} 680 -150 0 0 {name=l18 lab=iref}
+C {lab_pin.sym} 720 -120 0 0 {name=l19 lab=vbc_mid}
+C {lab_pin.sym} 720 -150 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -50 0 0 {name=MN6 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -80 0 0 {name=l21 lab=vbc_mid}
+C {lab_pin.sym} 680 -50 0 0 {name=l22 lab=iref}
+C {lab_pin.sym} 720 -20 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 720 -50 0 0 {name=l24 lab=vss}
+T {vbp replica: 75 DAC source and cascode units. 20 uA over 75 would give 0.27 uA a unit, and the gate leakage drop across R1 (5 to 13 mV) brings the DAC back to about 0.25 uA} 400 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -450 0 0 {name=MP1 l=1u w=0.5u ng=1 m=75 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -480 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 380 -450 0 0 {name=l26 lab=vbp_unfiltered}
+C {lab_pin.sym} 420 -420 0 0 {name=l27 lab=replica_mid}
+C {lab_pin.sym} 420 -450 0 0 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -350 0 0 {name=MP2 l=1u w=2u ng=1 m=75 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -380 0 0 {name=l29 lab=replica_mid}
+C {lab_pin.sym} 380 -350 0 0 {name=l30 lab=vbc_unfiltered}
+C {lab_pin.sym} 420 -320 0 0 {name=l31 lab=vbp_unfiltered}
+C {lab_pin.sym} 420 -350 0 0 {name=l32 lab=vdd}
+T {vbc diode: 14 units at 20 uA put the DAC source at Vsd of 165 to 200 mV over the corners. A larger Vsd on the source with a weak-inversion cascode gave the best compliance in a sweep} 700 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -450 0 0 {name=MP3 l=1u w=0.5u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -480 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 680 -450 0 0 {name=l34 lab=vbc_unfiltered}
+C {lab_pin.sym} 720 -420 0 0 {name=l35 lab=vbc_unfiltered}
+C {lab_pin.sym} 720 -450 0 0 {name=l36 lab=vdd}
+T {filter: 3 MOhm rhigh (10 segments of 100u) into about 20 pF with the DAC gates, pole 1.8 to 3.7 kHz over the corners} 1000 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 -450 0 0 {name=R1 w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 1000 -480 0 0 {name=l37 lab=vbp_unfiltered}
+C {lab_pin.sym} 1000 -420 0 0 {name=l38 lab=vbp}
+C {sg13g2_pr/rhigh.sym} 1300 -450 0 0 {name=R2 w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 1300 -480 0 0 {name=l39 lab=vbc_unfiltered}
+C {lab_pin.sym} 1300 -420 0 0 {name=l40 lab=vbc}
+T {gate caps go to vdd: with source, drain and bulk on vdd the cap holds the DAC Vsg rather than the gate-to-ground voltage, so a vdd step carries vbp and vbc with it and the DAC current holds. Short 1u fingers keep the channel resistance, and with it the induced gate noise, low} 1000 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MC1 l=1u w=10u ng=1 m=120 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 980 -200 0 0 {name=l42 lab=vbp}
+C {lab_pin.sym} 1020 -170 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 1020 -200 0 0 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MC2 l=1u w=10u ng=1 m=40 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 1280 -200 0 0 {name=l46 lab=vbc}
+C {lab_pin.sym} 1320 -170 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 1320 -200 0 0 {name=l48 lab=vdd}
