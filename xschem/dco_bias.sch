@@ -60,20 +60,20 @@ C {lab_pin.sym} 720 -480 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 680 -450 0 0 {name=l34 lab=vbc_unfiltered}
 C {lab_pin.sym} 720 -420 0 0 {name=l35 lab=vbc_unfiltered}
 C {lab_pin.sym} 720 -450 0 0 {name=l36 lab=vdd}
-T {filter: 3 MOhm rhigh (10 segments of 100u) into about 20 pF with the DAC gates, pole 1.8 to 3.7 kHz over the corners} 1000 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 -450 0 0 {name=R1 w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=9 m=1}
+T {filter: 0.9 MOhm rhigh (3 segments of 100u) into about 30 pF with the DAC gates, pole near 5 kHz. A larger R made the gate-leakage drop and the bias settling time grow with it} 1000 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 -450 0 0 {name=R1 w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=2 m=1}
 C {lab_pin.sym} 1000 -480 0 0 {name=l37 lab=vbp_unfiltered}
 C {lab_pin.sym} 1000 -420 0 0 {name=l38 lab=vbp}
-C {sg13g2_pr/rhigh.sym} 1300 -450 0 0 {name=R2 w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 -450 0 0 {name=R2 w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=2 m=1}
 C {lab_pin.sym} 1300 -480 0 0 {name=l39 lab=vbc_unfiltered}
 C {lab_pin.sym} 1300 -420 0 0 {name=l40 lab=vbc}
 T {gate caps go to vdd: with source, drain and bulk on vdd the cap holds the DAC Vsg rather than the gate-to-ground voltage, so a vdd step carries vbp and vbc with it and the DAC current holds. Short 1u fingers keep the channel resistance, and with it the induced gate noise, low} 1000 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MC1 l=1u w=10u ng=1 m=120 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MC1 l=1u w=10u ng=1 m=180 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 980 -200 0 0 {name=l42 lab=vbp}
 C {lab_pin.sym} 1020 -170 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1020 -200 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MC2 l=1u w=10u ng=1 m=40 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MC2 l=1u w=10u ng=1 m=100 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -230 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1280 -200 0 0 {name=l46 lab=vbc}
 C {lab_pin.sym} 1320 -170 0 0 {name=l47 lab=vdd}

@@ -97,3 +97,16 @@ C {lab_pin.sym} 1060 450 0 0 {name=l45 lab=outb}
 C {lab_pin.sym} 1020 480 0 0 {name=l46 lab=y}
 C {lab_pin.sym} 1060 510 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1060 480 0 0 {name=l48 lab=vss}
+T {keepers} -40 420 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MX1 l=0.5u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak cross-coupled pull-downs: with both inputs low (the kicked stage 7 pair) x and xb still rest in a latch state instead of floating} 40 460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 450 0 0 {name=l57 lab=x}
+C {lab_pin.sym} -20 480 0 0 {name=l58 lab=xb}
+C {lab_pin.sym} 20 510 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 20 480 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=MX2 l=0.5u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as MX1} 440 460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 450 0 0 {name=l61 lab=xb}
+C {lab_pin.sym} 380 480 0 0 {name=l62 lab=x}
+C {lab_pin.sym} 420 510 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 420 480 0 0 {name=l64 lab=vss}

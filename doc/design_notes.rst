@@ -1,0 +1,61 @@
+Design notes
+============
+
+Each design failure met on the way, with its cause and the fix. Figures are
+from single ngspice runs of the block or of the whole DCO, on the schematic.
+
+Ring too slow at ss_cold
+------------------------
+The first stage (latch a quarter of the inverter, p/n 2) ran at 574 MHz at
+ss_cold with 470 uA, where vring was already 0.83 V. The latch fights every
+transition, and at 0.83 V the cold PMOS is weak. The latch went down to one
+twelfth of the inverter, p/n to 1.3, and the dummy kick drains to 1.2 um,
+which gave 631 MHz (2.52 GHz out) at the same current and vring.
+
+Restorer failed to flip at ff, -20 C
+------------------------------------
+A DCVS with long, weak cross-coupled PMOS loads (0.3/0.5 um) did not flip at
+ff, -20 C and vring 0.62 V once its input pair was cut by 30% and its loads
+made 30% stronger, and its rising edge took 850 ps at ss_cold. The loads are
+now fed through PMOS gated by the low-swing inputs, which leaves them only
+vdd - vring of drive while their side is pulled down. That restorer flips at
+the skewed point and rises in 440 ps at ss_cold.
+
+Restored phases at 24% duty closed the windows
+----------------------------------------------
+The restorer's rising edge lags its falling edge by one to two phase steps,
+so the restored phases ran at 24% duty at tt. Windows built from two phases
+being high together never opened. The windows are now decoded from falling
+edges only (from the fall of ph(4j+6) to the fall of ph(4j+10)), and the
+combiner is timed by falling edges throughout.
+
+Combiner too slow at ss_cold
+----------------------------
+The first combiner stacked three devices in each branch (two window devices
+and the data device), and at ss_cold its shared node never completed a swing
+at 2.48 GHz. The window is now decoded once per branch (``window_gate``), so
+each branch stacks two devices. The decode delay then ate the low half of the
+node pulse at ss_cold, so the data phases pass through an inverter pair
+(``data_delay``) whose delay matches the decode. The first inverter after the
+node has a low threshold, because the node rises slower than it falls.
+
+DC operating point failed with the ring kicked
+----------------------------------------------
+ngspice found no DC point for the whole DCO with ``en`` low, and its
+transient fallback (10 us by default) left the bias filter 20 mV off. Two
+causes were found. The kicked stage 7 pair rests low-low, so its restorer had
+both inputs low and its cross-coupled PMOS pair floated, and series stacks
+that are off at DC (code gates, combiner branches) left inner nodes floating.
+The restorer got weak cross-coupled NMOS keepers, the bias filter resistor
+went from 3 to 0.9 MOhm (with more capacitance, pole still near 5 kHz), and
+the benches add 100 GOhm from every node to ground. The fallback is set to a
+1 ms transient, which settles the filter where plain DC still fails.
+
+Single kick left every pair in common mode
+------------------------------------------
+With one kick holding p0 low, the inverters settle every complementary pair
+equal, the state the kick is meant to prevent. A second kick holds p15 (the
+stage 7 p output) low. Low-side kicks alone can never leave every pair
+antiphase, so the stage 7 pair rests low-low and its own inverter resolves it
+on enable. A high-side kick on p8 would have to beat the 8 um ring NMOS, and
+its dummy drains on all 16 nodes would cost more than 10% of ring speed.
