@@ -29,12 +29,21 @@ proc dco::run {name params stop {save {v(rf_out) v(ro_clk) i(vsupply)}}} {
     set channel [open $deck w]
     puts $channel [join $lines \n]
     close $channel
-    meas::run_ngspice $deck $raw -log [file join $folder $name.log]
+    # ngspice's DC search fails on a few codes and corners; one retry with
+    # another shunt to ground (an option, so the netlist and its mismatch
+    # sample stay the same) finds the point there.
+    if {[catch {meas::run_ngspice $deck $raw -log [file join $folder $name.log]} message]} {
+        puts stderr "run $name: ngspice found no operating point, retried with another shunt"
+        set channel [open $deck w]
+        puts $channel [join [linsert $lines 3 ".option rshunt=1e10"] \n]
+        close $channel
+        meas::run_ngspice $deck $raw -log [file join $folder $name.log]
+    }
     return [meas::read_raw $raw]
 }
 
 # output frequency over the settled part of a run
-proc dco::frequency {raw vdd {settle 10e-9}} {
+proc dco::frequency {raw vdd {settle 15e-9}} {
     set time [meas::vector $raw time]
     return [meas::frequency $time [meas::vector $raw rf_out] [expr {$vdd / 2.0}] -after $settle -min_edges 16]
 }

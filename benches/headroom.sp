@@ -6,20 +6,18 @@
 * Two more bias and DAC pairs at the same code, enabled from the start so
 * that their currents are DC values, each into a source that holds vring at
 * one end of the compliance range.
-iref_high vdd iref_high 20u
-rref_high vdd iref_high 20meg
+xref_high vdd iref_high bench_reference
 xbias_high vdd 0 iref_high vbp_high vbc_high dco_bias
 xdac_high vdd 0 vbp_high vbc_high vdd coarse0 coarse1 coarse2 coarse3
 + medium0 medium1 medium2 medium3 medium4 medium5 ring_high dco_dac
 vring_high ring_high 0 {vdd-0.25}
-iref_low vdd iref_low 20u
-rref_low vdd iref_low 20meg
+xref_low vdd iref_low bench_reference
 xbias_low vdd 0 iref_low vbp_low vbc_low dco_bias
 xdac_low vdd 0 vbp_low vbc_low vdd coarse0 coarse1 coarse2 coarse3
 + medium0 medium1 medium2 medium3 medium4 medium5 ring_low dco_dac
 vring_low ring_low 0 0.3
 
-.tran 5p 15n
+.tran 5p 20n
 .control
 run
 write headroom.raw v(rf_out) v(xdut.vring) i(vring_high) i(vring_low)

@@ -1,9 +1,9 @@
 * main: the whole DCO started by enable, at the code for 2.440 GHz at tt
 .include stimulus.sp
 .include dut.sp
-.param coarse_code=13 medium_code=14
+.param coarse_code=12 medium_code=24
 
-.tran 5p 25n
+.tran 5p 30n
 .control
 run
 write main.raw v(rf_out) v(en) i(vsupply)

@@ -2,12 +2,11 @@
 * DAC current and a frequency-to-current gain from one transient run
 .include stimulus.sp
 .include dut.sp
-.param coarse_code=13 medium_code=14 vring_hold=0.72
+.param coarse_code=12 medium_code=21 vring_hold=0.72
 
 * Bias and DAC at the code into vring held at its running value. The noise
 * current flows through a 1 Ohm sense resistor.
-iref_noise vdd iref_noise 20u
-rref_noise vdd iref_noise 20meg
+xref_noise vdd iref_noise bench_reference
 xbias_noise vdd 0 iref_noise vbp_noise vbc_noise dco_bias
 xdac_noise vdd 0 vbp_noise vbc_noise vdd c0_drive c1_drive c2_drive c3_drive
 + m0_drive m1_drive m2_drive m3_drive m4_drive m5_drive sense dco_dac
@@ -23,10 +22,9 @@ rsense_quiet sense_quiet hold_quiet 1
 vhold_quiet hold_quiet 0 {vring_hold}
 
 * eight medium steps up, for the gain: a fourth DAC at that code, and the
-* whole DCO stepping to it at 14 ns
+* whole DCO stepping to it at 19 ns
 xbias_up vdd 0 iref_up vbp_up vbc_up dco_bias
-iref_up vdd iref_up 20u
-rref_up vdd iref_up 20meg
+xref_up vdd iref_up bench_reference
 xdac_up vdd 0 vbp_up vbc_up vdd c0_drive c1_drive c2_drive c3_drive
 + m0_up m1_up m2_up m3_up m4_up m5_up ring_up dco_dac
 vm0_up m0_up 0 {vdd*bit(medium_code+8, 1)}
@@ -36,12 +34,12 @@ vm3_up m3_up 0 {vdd*bit(medium_code+8, 8)}
 vm4_up m4_up 0 {vdd*bit(medium_code+8, 16)}
 vm5_up m5_up 0 {vdd*bit(medium_code+8, 32)}
 vring_up ring_up 0 {vring_hold}
-.param coarse_code1=13 medium_code1=22 t_code1=14n
+.param coarse_code1=12 medium_code1=29 t_code1=19n
 
 vnoise_in noise_in 0 dc 0 ac 1
 rnoise_in noise_in 0 1meg
 
-.tran 5p 26n
+.tran 5p 31n
 .control
 run
 write noise_run.raw v(rf_out) v(xdut.vring) i(vhold) i(vring_up)

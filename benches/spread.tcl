@@ -3,11 +3,11 @@
 source [file join [file dirname [info script]] dco_run.tcl]
 
 set vdd $env(SIGNOFF_VDD)
-set stop 16n
-set settle 8e-9
+set stop 21n
+set settle 13e-9
 set step_ps 2.2
-set coarse 13
-set medium 28
+set coarse 12
+set medium 21
 
 # Intervals between rising rf_out edges, labelled from the falling edge of
 # ro_clk (restored phase 1, the fast edge). One phase step before it, the next
@@ -33,7 +33,7 @@ proc edge_errors {paths period} {
     foreach interval [lrange $paths 0 2] {
         lappend errors [expr {[lindex $errors end] + $interval - $period / 4}]
     }
-    set mean [expr {([join $errors +]) / 4.0}]
+    set mean [expr {[tcl::mathop::+ {*}$errors] / 4.0}]
     return [lmap error $errors {expr {$error - $mean}}]
 }
 

@@ -4,18 +4,26 @@
 * the code sets the second and third codes and their times.
 .param coarse_code=8 medium_code=32 trim_code0=8 trim_code4=8 trim_code8=8 trim_code12=8
 .param coarse_code1=0 medium_code1=0 coarse_code2=0 medium_code2=0 t_code1=1 t_code2=2
-.param t_enable=1n t_disable=1 t_reenable=2
+.param t_enable=6n t_disable=1 t_reenable=2
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
 * supply, its current read by the post scripts
 vsupply vdd 0 {vdd}
 
-* 20 uA reference, cascoded source of about 20 MOhm
-iref vdd iref 20u
-rref vdd iref 20meg
+* 20 uA reference with about 20 MOhm of output impedance. Like a real one it
+* cannot lift its output above its own supply; an ideal source drove iref to
+* hundreds of volts inside ngspice's DC search. The tanh keeps it smooth.
+.subckt bench_reference supply out
+bsource supply out i=20u*tanh((v(supply)-v(out))/0.1)
+rout supply out 20meg
+.ends
+xref vdd iref bench_reference
 
 * enable through a 1 kOhm driver, 50 ps edges
-ven en_drive 0 pwl(0 0 {t_enable} 0 {t_enable+50p} {vdd} {t_disable} {vdd} {t_disable+50p} 0 {t_reenable} 0 {t_reenable+50p} {vdd})
+* ngspice finds no DC point with the ring kicked, so the DC point is taken with
+* en high, where the ring rests balanced. En falls at 0.1 ns, the kicks latch
+* the ring, and the DCO is enabled from that state at t_enable.
+ven en_drive 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 {t_enable} 0 {t_enable+50p} {vdd} {t_disable} {vdd} {t_disable+50p} 0 {t_reenable} 0 {t_reenable+50p} {vdd})
 ren en_drive en 1k
 
 * code bits, each through 1 kOhm

@@ -42,14 +42,29 @@ node has a low threshold, because the node rises slower than it falls.
 DC operating point failed with the ring kicked
 ----------------------------------------------
 ngspice found no DC point for the whole DCO with ``en`` low, and its
-transient fallback (10 us by default) left the bias filter 20 mV off. Two
+transient fallback (10 us by default) left the bias filter 20 mV off. Three
 causes were found. The kicked stage 7 pair rests low-low, so its restorer had
-both inputs low and its cross-coupled PMOS pair floated, and series stacks
-that are off at DC (code gates, combiner branches) left inner nodes floating.
-The restorer got weak cross-coupled NMOS keepers, the bias filter resistor
-went from 3 to 0.9 MOhm (with more capacitance, pole still near 5 kHz), and
-the benches add 100 GOhm from every node to ground. The fallback is set to a
-1 ms transient, which settles the filter where plain DC still fails.
+both inputs low and its cross-coupled PMOS pair floated. Series stacks that
+are off at DC (code gates, combiner branches) left inner nodes with no path.
+And the bench's ideal 20 uA reference drove ``iref`` to hundreds of volts
+inside the DC search. The restorer got weak cross-coupled NMOS keepers, the
+bench reference now stops at its own supply like a real one, and the benches
+add 100 GOhm from every node to ground. Even so, the DC point with the ring
+latched converged only at some codes and corners, while the DC point with
+``en`` high (the ring resting balanced) converged at every code and corner
+tried. The benches therefore take their DC point with ``en`` high, pull ``en``
+low at 0.1 ns so that the kicks latch the ring within about 1 ns, and enable
+at 6 ns. The kicked pair and the idle current are measured just before
+enable, once the supply current has settled. This departs from starting at a
+DC point with ``en`` low.
+
+Bias filter leakage
+-------------------
+With a 3 MOhm filter resistor the gate leakage of the DAC and of the filter's
+own MOS capacitance dropped 5 to 13 mV across it, the replica had been cut to
+75 units to make up for it, and the filter took 60 us to settle. The resistor
+went to 0.9 MOhm with half again as much capacitance (pole near 5 kHz), and
+the replica back to 80 units.
 
 Single kick left every pair in common mode
 ------------------------------------------

@@ -47,15 +47,16 @@ yet also stand in ``signoff/pending``.
      - major
      - No clamp. I0 stays on vring and kick switches hold the ring latched
        while en is low (see R3).
-     - ``startup`` prints ``kick_pair_ratio`` at the DC point (project row,
-       at least 0.5); the planted fault ``no_kick`` must fail ``startup``.
+     - ``startup`` prints ``kick_pair_ratio`` just before enable (project
+       row, at least 0.5); the planted fault ``no_kick`` must fail
+       ``startup``.
    * - DR5
      - At (0,0) and ss_cold four good periods take 10 ns, so a 25 ns record
        cannot show a legal start; code steps and re-enable had no bench.
      - major
      - ``startup`` runs 45 ns from (0,0), steps (0,0) to (7,63) to (8,0) and
        enables a second time.
-     - ``startup`` at every corner, project rows ``step_gap`` and
+     - ``startup`` at every corner, project rows ``code_step`` and
        ``restart``; tcltest case with an 18 ns start in a 35 ns record.
    * - DR6
      - The restorer is weakest at fast PMOS, -20 C, 1.32 V and code (0,0),
@@ -95,12 +96,13 @@ yet also stand in ``signoff/pending``.
    * - DR11
      - The bias mirror's noise, gained into vring, would set the phase noise.
      - minor
-     - RC filter of kit rhigh (3 MOhm) and MOS capacitance to vdd before the
-       DAC gates.
+     - RC filter of kit rhigh (0.9 MOhm) and MOS capacitance to vdd before
+       the DAC gates, pole near 5 kHz.
      - ``noise`` bench lists the bias, DAC and ring shares.
    * - R1
      - A calibration started at power-up counts while the bias filter
-       (60 us) is still settling and keeps a wrong coarse bit.
+       (60 us in the plan, 27 us now) is still settling and keeps a wrong
+       coarse bit.
      - major
      - Not built yet. ``cal_core`` must wait ten filter time constants after
        reset before its first window, and the model must carry the filter.

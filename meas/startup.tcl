@@ -32,7 +32,8 @@ proc meas::startup {t diffs t_enable args} {
         set edge
     }]
     if {[llength $starts] < 2} {
-        error "startup: d_0 has [llength $starts] rising zero crossings after enable at $t_enable s, the ring does not run"
+        return -code error -errorcode {MEAS NOSTART} \
+            "startup: d_0 has [llength $starts] rising zero crossings after enable at $t_enable s, the ring does not run"
     }
 
     # expected event order
@@ -104,6 +105,6 @@ proc meas::startup {t diffs t_enable args} {
             return [expr {$first - $t_enable}]
         }
     }
-    error "startup: no $wanted consecutive good periods after enable at $t_enable s\
+    return -code error -errorcode {MEAS NOSTART} "startup: no $wanted consecutive good periods after enable at $t_enable s\
         (longest run $longest of [expr {[llength $starts] - 1}] periods)"
 }

@@ -32,6 +32,12 @@ test startup-2.2 {common-mode latch, pairs equal} -body {
     meas::startup $t $diffs 1e-9
 } -returnCodes error -match glob -result {startup: d_0 has 0 rising zero crossings*}
 
+test startup-2.2b {a ring that never starts is told apart from a bad input} -body {
+    lassign [meas_ring mode common] t diffs
+    list [catch {meas::startup $t $diffs 1e-9} message options] [dict get $options -errorcode] \
+        [catch {meas::startup $t [lrange $diffs 0 6] 1e-9} message options] [dict get $options -errorcode]
+} -result {1 {MEAS NOSTART} 1 NONE}
+
 test startup-2.3 {common mode with a small differential residue} -body {
     lassign [meas_ring mode residue] t diffs
     meas::startup $t $diffs 1e-9

@@ -43,13 +43,13 @@ C {lab_pin.sym} 720 -80 0 0 {name=l21 lab=vbc_mid}
 C {lab_pin.sym} 680 -50 0 0 {name=l22 lab=iref}
 C {lab_pin.sym} 720 -20 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 720 -50 0 0 {name=l24 lab=vss}
-T {vbp replica: 75 DAC source and cascode units. 20 uA over 75 would give 0.27 uA a unit, and the gate leakage drop across R1 (5 to 13 mV) brings the DAC back to about 0.25 uA} 400 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -450 0 0 {name=MP1 l=1u w=0.5u ng=1 m=75 model=sg13_lv_pmos spiceprefix=X}
+T {vbp replica: 80 DAC source and cascode units, 0.25 uA a unit} 400 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -450 0 0 {name=MP1 l=1u w=0.5u ng=1 m=80 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -480 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 380 -450 0 0 {name=l26 lab=vbp_unfiltered}
 C {lab_pin.sym} 420 -420 0 0 {name=l27 lab=replica_mid}
 C {lab_pin.sym} 420 -450 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -350 0 0 {name=MP2 l=1u w=2u ng=1 m=75 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -350 0 0 {name=MP2 l=1u w=2u ng=1 m=80 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -380 0 0 {name=l29 lab=replica_mid}
 C {lab_pin.sym} 380 -350 0 0 {name=l30 lab=vbc_unfiltered}
 C {lab_pin.sym} 420 -320 0 0 {name=l31 lab=vbp_unfiltered}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {trim_bank: binary MOS capacitors on one data phase, switched through their diffusions} -400 -420 0 0 0.3 0.3 {}
+T {binary MOS capacitors on one data phase, switched through their diffusions} -400 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -340 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -340 -330 0 0 {name=p2 lab=vss}
 C {iopin.sym} -340 -300 0 0 {name=p3 lab=phase}
@@ -23,13 +23,12 @@ C {lab_pin.sym} 20 -180 0 1 {name=l5 sig_type=std_logic lab=sd0}
 C {lab_pin.sym} -20 -150 0 0 {name=l6 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 20 -120 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -150 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {} 70 -175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M9 l=0.28u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M9 l=0.7u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l9 sig_type=std_logic lab=sd0}
 C {lab_pin.sym} -20 150 0 0 {name=l10 sig_type=std_logic lab=phase}
 C {lab_pin.sym} 20 180 0 1 {name=l11 sig_type=std_logic lab=sd0}
 C {lab_pin.sym} 20 150 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {LSB, about 0.7 fF switched, L above minimum for a better on/off ratio} 70 125 0 0 0.2 0.2 {}
+T {LSB, about 2 fF switched, for about 2 ps a step behind the restorer} 70 125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -270 0 1 {name=l13 sig_type=std_logic lab=sd1}
 C {lab_pin.sym} 480 -300 0 0 {name=l14 sig_type=std_logic lab=trim1}
@@ -41,8 +40,7 @@ C {lab_pin.sym} 520 -180 0 1 {name=l17 sig_type=std_logic lab=sd1}
 C {lab_pin.sym} 480 -150 0 0 {name=l18 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 520 -120 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 -150 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {} 570 -175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=M10 l=0.28u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=M10 l=0.7u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 120 0 1 {name=l21 sig_type=std_logic lab=sd1}
 C {lab_pin.sym} 480 150 0 0 {name=l22 sig_type=std_logic lab=phase}
 C {lab_pin.sym} 520 180 0 1 {name=l23 sig_type=std_logic lab=sd1}
@@ -59,8 +57,7 @@ C {lab_pin.sym} 1020 -180 0 1 {name=l29 sig_type=std_logic lab=sd2}
 C {lab_pin.sym} 980 -150 0 0 {name=l30 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 1020 -120 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 -150 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {} 1070 -175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=M11 l=0.28u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=M11 l=0.7u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 1 {name=l33 sig_type=std_logic lab=sd2}
 C {lab_pin.sym} 980 150 0 0 {name=l34 sig_type=std_logic lab=phase}
 C {lab_pin.sym} 1020 180 0 1 {name=l35 sig_type=std_logic lab=sd2}
@@ -77,8 +74,7 @@ C {lab_pin.sym} 1520 -180 0 1 {name=l41 sig_type=std_logic lab=sd3}
 C {lab_pin.sym} 1480 -150 0 0 {name=l42 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 1520 -120 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -150 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {} 1570 -175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M12 l=0.28u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M12 l=0.7u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 120 0 1 {name=l45 sig_type=std_logic lab=sd3}
 C {lab_pin.sym} 1480 150 0 0 {name=l46 sig_type=std_logic lab=phase}
 C {lab_pin.sym} 1520 180 0 1 {name=l47 sig_type=std_logic lab=sd3}

@@ -11,18 +11,28 @@ for {set k 0} {$k < 8} {incr k} {
     lappend diffs [lmap a $p b $n {expr {$a - $b}}]
 }
 
-# kicked pair at the DC point, as a share of vring
-set ring [lindex [meas::vector $raw v(xdut.vring)] 0]
-set pair [expr {[lindex [meas::vector $raw v(xdut.xcore.p8)] 0] - [lindex [meas::vector $raw v(xdut.xcore.p0)] 0]}]
+# kicked pair just before enable, as a share of vring
+set before [expr {[lindex [meas::crossings $time [meas::vector $raw en] [expr {$vdd / 2}] -rise] 0] - 0.1e-9}]
+set ring [meas::value_at $time [meas::vector $raw v(xdut.vring)] $before]
+set pair [expr {[meas::value_at $time [meas::vector $raw v(xdut.xcore.p8)] $before] - [meas::value_at $time [meas::vector $raw v(xdut.xcore.p0)] $before]}]
 puts [format "kick_pair_ratio = %.4f" [expr {$pair / $ring}]]
 
 # enables, from the 50% crossings of en
 set enable [meas::vector $raw en]
 set first [lindex [meas::crossings $time $enable [expr {$vdd / 2}] -rise] 0]
-set second [lindex [meas::crossings $time $enable [expr {$vdd / 2}] -rise -after 30e-9] 0]
-puts [format "startup_ns = %.4f" [expr {[meas::startup $time $diffs $first] * 1e9}]]
+set second [lindex [meas::crossings $time $enable [expr {$vdd / 2}] -rise -after 35e-9] 0]
+# A ring that never starts within the record is given the rest of the record,
+# a lower bound of its start time, so the row fails instead of going unmeasured.
+proc start_ns {time diffs enable args} {
+    try {
+        return [expr {[meas::startup $time $diffs $enable {*}$args] * 1e9}]
+    } trap {MEAS NOSTART} {} {
+        return [expr {([lindex $time end] - $enable) * 1e9}]
+    }
+}
+puts [format "startup_ns = %.4f" [start_ns $time $diffs $first]]
 
-# Across both code steps (16 and 22 ns) the ring must keep good periods:
-# seven in a row from 15 ns cover both steps at the slowest corner.
-puts [format "step_gap_ns = %.4f" [expr {[meas::startup $time $diffs 15e-9 -periods 7] * 1e9}]]
-puts [format "restart_ns = %.4f" [expr {[meas::startup $time $diffs $second] * 1e9}]]
+# Across both code steps (21 and 27 ns) the ring must keep good periods:
+# seven in a row from 20 ns cover both steps at the slowest corner.
+puts [format "step_gap_ns = %.4f" [start_ns $time $diffs 20e-9 -periods 7]]
+puts [format "restart_ns = %.4f" [start_ns $time $diffs $second]]
