@@ -43,7 +43,7 @@ proc dco::run {name params stop {save {v(rf_out) v(ro_clk) i(vsupply)}}} {
 }
 
 # output frequency over the settled part of a run
-proc dco::frequency {raw vdd {settle 15e-9}} {
+proc dco::frequency {raw vdd {settle 22e-9}} {
     set time [meas::vector $raw time]
     return [meas::frequency $time [meas::vector $raw rf_out] [expr {$vdd / 2.0}] -after $settle -min_edges 16]
 }

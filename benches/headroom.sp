@@ -17,7 +17,7 @@ xdac_low vdd 0 vbp_low vbc_low vdd coarse0 coarse1 coarse2 coarse3
 + medium0 medium1 medium2 medium3 medium4 medium5 ring_low dco_dac
 vring_low ring_low 0 0.3
 
-.tran 5p 20n
+.tran 5p 28n
 .control
 run
 write headroom.raw v(rf_out) v(xdut.vring) i(vring_high) i(vring_low)

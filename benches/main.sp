@@ -3,7 +3,7 @@
 .include dut.sp
 .param coarse_code=12 medium_code=24
 
-.tran 5p 30n
+.tran 5p 34n
 .control
 run
 write main.raw v(rf_out) v(en) i(vsupply)

@@ -22,7 +22,7 @@ rsense_quiet sense_quiet hold_quiet 1
 vhold_quiet hold_quiet 0 {vring_hold}
 
 * eight medium steps up, for the gain: a fourth DAC at that code, and the
-* whole DCO stepping to it at 19 ns
+* whole DCO stepping to it at 30 ns
 xbias_up vdd 0 iref_up vbp_up vbc_up dco_bias
 xref_up vdd iref_up bench_reference
 xdac_up vdd 0 vbp_up vbc_up vdd c0_drive c1_drive c2_drive c3_drive
@@ -34,12 +34,12 @@ vm3_up m3_up 0 {vdd*bit(medium_code+8, 8)}
 vm4_up m4_up 0 {vdd*bit(medium_code+8, 16)}
 vm5_up m5_up 0 {vdd*bit(medium_code+8, 32)}
 vring_up ring_up 0 {vring_hold}
-.param coarse_code1=12 medium_code1=29 t_code1=19n
+.param coarse_code1=12 medium_code1=29 t_code1=30n
 
 vnoise_in noise_in 0 dc 0 ac 1
 rnoise_in noise_in 0 1meg
 
-.tran 5p 31n
+.tran 5p 42n
 .control
 run
 write noise_run.raw v(rf_out) v(xdut.vring) i(vhold) i(vring_up)

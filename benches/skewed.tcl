@@ -38,7 +38,7 @@ proc run_point {process temp vdd coarse medium} {
     puts $deck ".include [file join $benches stimulus.sp]"
     puts $deck ".include [file join $benches dut.sp]"
     puts $deck ".param coarse_code=$coarse medium_code=$medium"
-    puts $deck ".tran 5p 30n"
+    puts $deck ".tran 5p 34n"
     puts $deck ".control"
     puts $deck "run"
     set nodes [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat "v(xdut.xcore.p" $k ")"}]
@@ -53,7 +53,7 @@ proc run_point {process temp vdd coarse medium} {
     set raw [meas::read_raw [file join $here run.raw]]
     set time [meas::vector $raw time]
     set rf [meas::vector $raw rf_out]
-    set frequency [meas::frequency $time $rf [expr {$vdd / 2.0}] -after 15e-9 -min_edges 32]
+    set frequency [meas::frequency $time $rf [expr {$vdd / 2.0}] -after 22e-9 -min_edges 24]
     set diffs {}
     for {set k 0} {$k < 8} {incr k} {
         set p [meas::vector $raw v(xdut.xcore.p$k)]
@@ -62,7 +62,7 @@ proc run_point {process temp vdd coarse medium} {
     }
     set enable [lindex [meas::crossings $time [meas::vector $raw en] [expr {$vdd / 2.0}] -rise] 0]
     set start [meas::startup $time $diffs $enable]
-    set settled [lmap t $time v $rf {if {$t > 15e-9} {set v} else continue}]
+    set settled [lmap t $time v $rf {if {$t > 22e-9} {set v} else continue}]
     set swing [expr {[tcl::mathfunc::max {*}$settled] - [tcl::mathfunc::min {*}$settled]}]
     return [format "%.4f %.3f %.3f" [expr {$frequency / 1e9}] [expr {$start * 1e9}] $swing]
 }
@@ -105,9 +105,9 @@ exec xargs -P $parallel -L 1 [info nameofexecutable] [file normalize [info scrip
 set lines {}
 lappend lines "Skewed-corner sweep" "===================" ""
 lappend lines "Written by \`\`benches/skewed.tcl\`\` (\`\`make skewed\`\`) from schematic runs of the"
-lappend lines "whole DCO, 30 ns each, enabled at 6 ns, typical resistors and"
+lappend lines "whole DCO, 34 ns each, enabled at 10 ns, typical resistors and"
 lappend lines "capacitors. Start-up is timed as in the startup bench; swing is rf_out's"
-lappend lines "peak-to-peak after 15 ns." ""
+lappend lines "peak-to-peak after 22 ns." ""
 lappend lines ".. list-table::" "   :header-rows: 1" ""
 lappend lines "   * - process" "     - temp (C)" "     - vdd (V)" "     - code" "     - f_out (GHz)" "     - start-up (ns)" "     - swing (V)"
 set failures 0

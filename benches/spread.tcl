@@ -3,8 +3,8 @@
 source [file join [file dirname [info script]] dco_run.tcl]
 
 set vdd $env(SIGNOFF_VDD)
-set stop 21n
-set settle 13e-9
+set stop 29n
+set settle 21e-9
 set step_ps 2.2
 set coarse 12
 set medium 21

@@ -4,7 +4,7 @@
 * the code sets the second and third codes and their times.
 .param coarse_code=8 medium_code=32 trim_code0=8 trim_code4=8 trim_code8=8 trim_code12=8
 .param coarse_code1=0 medium_code1=0 coarse_code2=0 medium_code2=0 t_code1=1 t_code2=2
-.param t_enable=6n t_disable=1 t_reenable=2
+.param t_enable=10n t_disable=1 t_reenable=2
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
 * supply, its current read by the post scripts
@@ -22,7 +22,8 @@ xref vdd iref bench_reference
 * enable through a 1 kOhm driver, 50 ps edges
 * ngspice finds no DC point with the ring kicked, so the DC point is taken with
 * en high, where the ring rests balanced. En falls at 0.1 ns, the kicks latch
-* the ring, and the DCO is enabled from that state at t_enable.
+* the ring once vring has fallen to the base-current level (6 ns at ss_cold),
+* and the DCO is enabled from that state at t_enable.
 ven en_drive 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 {t_enable} 0 {t_enable+50p} {vdd} {t_disable} {vdd} {t_disable+50p} 0 {t_reenable} 0 {t_reenable+50p} {vdd})
 ren en_drive en 1k
 

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] dco_run.tcl]
 
 set target 2.440e9
 set vdd $env(SIGNOFF_VDD)
-set stop 23n
+set stop 30n
 
 # the code as one number of medium units, coarse unit = 56
 proc units {coarse medium} {expr {56 * $coarse + $medium}}

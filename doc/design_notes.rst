@@ -39,6 +39,20 @@ node pulse at ss_cold, so the data phases pass through an inverter pair
 (``data_delay``) whose delay matches the decode. The first inverter after the
 node has a low threshold, because the node rises slower than it falls.
 
+Combiner node short of full swing at ss_cold
+--------------------------------------------
+With two-device branches the shared node still reached only 0.89 V at ss_cold
+and 2.52 GHz, and rf_out 0.80 V, because the four branches' PMOS drains load
+the node. The branch PMOS went to four fingers (the same 8 um) and the NMOS
+from 4 to 3 um, which gives rf_out its full swing there.
+
+Trim step too small
+-------------------
+The first trim bank (0.3/0.28 um capacitors, about 0.7 fF a step) gave
+0.9 ps a step behind the restorer's 1.6/3.2 um output stage, so its range
+covered less than the untrimmed spread of the first mismatch samples (16 and
+29 ps). The capacitors went to 0.7 um length.
+
 DC operating point failed with the ring kicked
 ----------------------------------------------
 ngspice found no DC point for the whole DCO with ``en`` low, and its

@@ -6,9 +6,9 @@ proc run_raw {name} {
     return [meas::read_raw [file join $::env(SIGNOFF_DIR) $name.raw]]
 }
 
-# Frequency of rf_out after the settling time, 9 ns after enable. At (0,0) and
+# Frequency of rf_out from 12 ns after enable, when vring has settled. At (0,0) and
 # ss_cold the ring runs near 400 MHz, so 32 output edges are eight ring periods.
-proc output_frequency {raw {settle 15e-9} {edges 32}} {
+proc output_frequency {raw {settle 22e-9} {edges 32}} {
     set time [meas::vector $raw time]
     return [meas::frequency $time [meas::vector $raw rf_out] [expr {$::env(SIGNOFF_VDD) / 2.0}] -after $settle -min_edges $edges]
 }

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] common.tcl]
 set raw [run_raw headroom]
 set vdd $env(SIGNOFF_VDD)
 set time [meas::vector $raw time]
-set from 13e-9
+set from 20e-9
 set to [lindex $time end]
 set ring [meas::average $time [meas::vector $raw v(xdut.vring)] $from $to]
 puts [format "vring_v = %.4f" $ring]

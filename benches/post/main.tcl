@@ -4,10 +4,10 @@ source [file join [file dirname [info script]] common.tcl]
 set raw [run_raw main]
 set vdd $env(SIGNOFF_VDD)
 set time [meas::vector $raw time]
-set settle 14e-9
+set settle 22e-9
 puts [format "f_out_ghz = %.6f" [expr {[output_frequency $raw $settle] / 1e9}]]
 
 # idle current before enable, active power after settling
 set current [meas::vector $raw i(vsupply)]
-puts [format "idle_ua = %.3f" [expr {-[meas::average $time $current 5e-9 5.9e-9] * 1e6}]]
+puts [format "idle_ua = %.3f" [expr {-[meas::average $time $current 9e-9 9.9e-9] * 1e6}]]
 puts [format "power_mw = %.4f" [expr {-[meas::average $time $current $settle [lindex $time end]] * $vdd * 1e3}]]

@@ -4,22 +4,22 @@ source [file join [file dirname [info script]] common.tcl]
 set offset 1e6
 set boltzmann 1.380649e-23
 
-# frequency-to-current gain from the eight-step code change at 19 ns
+# frequency-to-current gain from the eight-step code change at 30 ns
 set raw [run_raw noise_run]
 set time [meas::vector $raw time]
 set rf [meas::vector $raw rf_out]
 set level [expr {$env(SIGNOFF_VDD) / 2.0}]
-set before [meas::crossings $time $rf $level -rise -after 11e-9]
-set before [lmap edge $before {if {$edge < 19e-9} {set edge} else continue}]
-set after [meas::crossings $time $rf $level -rise -after 23e-9]
+set before [meas::crossings $time $rf $level -rise -after 22e-9]
+set before [lmap edge $before {if {$edge < 30e-9} {set edge} else continue}]
+set after [meas::crossings $time $rf $level -rise -after 34e-9]
 if {[llength $before] < 16 || [llength $after] < 16} {
     error "too few rf_out edges before or after the code step"
 }
 set f_before [expr {([llength $before] - 1) / ([lindex $before end] - [lindex $before 0])}]
 set f_after [expr {([llength $after] - 1) / ([lindex $after end] - [lindex $after 0])}]
-set end [lindex $time end]
-set current [meas::average $time [meas::vector $raw i(vhold)] 0 $end]
-set current_up [meas::average $time [meas::vector $raw i(vring_up)] 0 $end]
+# the DAC copies at the DC point, before their shared code lines step
+set current [lindex [meas::vector $raw i(vhold)] 0]
+set current_up [lindex [meas::vector $raw i(vring_up)] 0]
 set gain [expr {($f_after - $f_before) / ($current_up - $current)}]
 puts [format "kdco_mhz_per_ua = %.4f" [expr {$gain / 1e12}]]
 
@@ -48,7 +48,7 @@ proc level_dbc {noise} {
 # overdrive (vring - 0.35 V) over a noise factor of 1, and f0 the output
 # frequency, since the 4x combiner multiplies the ring's phase.
 set temperature [expr {$env(SIGNOFF_TEMP) + 273.15}]
-set ring [meas::average $time [meas::vector $raw v(xdut.vring)] 11e-9 19e-9]
+set ring [meas::average $time [meas::vector $raw v(xdut.vring)] 22e-9 30e-9]
 set power [expr {$current * $ring}]
 set characteristic [expr {$ring - 0.35}]
 set ring_dbc [expr {10 * log10(8.0 / 3 * $boltzmann * $temperature / $power * $ring / $characteristic * pow($f_before / $offset, 2))}]

@@ -20,7 +20,7 @@ puts [format "kick_pair_ratio = %.4f" [expr {$pair / $ring}]]
 # enables, from the 50% crossings of en
 set enable [meas::vector $raw en]
 set first [lindex [meas::crossings $time $enable [expr {$vdd / 2}] -rise] 0]
-set second [lindex [meas::crossings $time $enable [expr {$vdd / 2}] -rise -after 35e-9] 0]
+set second [lindex [meas::crossings $time $enable [expr {$vdd / 2}] -rise -after 39e-9] 0]
 # A ring that never starts within the record is given the rest of the record,
 # a lower bound of its start time, so the row fails instead of going unmeasured.
 proc start_ns {time diffs enable args} {
@@ -32,7 +32,7 @@ proc start_ns {time diffs enable args} {
 }
 puts [format "startup_ns = %.4f" [start_ns $time $diffs $first]]
 
-# Across both code steps (21 and 27 ns) the ring must keep good periods:
-# seven in a row from 20 ns cover both steps at the slowest corner.
-puts [format "step_gap_ns = %.4f" [start_ns $time $diffs 20e-9 -periods 7]]
+# Across both code steps (25 and 31 ns) the ring must keep good periods:
+# seven in a row from 24 ns cover both steps at the slowest corner.
+puts [format "step_gap_ns = %.4f" [start_ns $time $diffs 24e-9 -periods 7]]
 puts [format "restart_ns = %.4f" [start_ns $time $diffs $second]]

@@ -10,7 +10,7 @@ package require meas 1.0
 
 # scratch folder outside the work tree, removed by meas_done
 if {![info exists scratch]} {
-    close [file tempfile scratch /tmp/meas_test]
+    close [file tempfile scratch meas_test]
     file delete $scratch
     file mkdir $scratch
     configure -tmpdir $scratch
