@@ -3,7 +3,7 @@
 .include dut.sp
 .param coarse_code=0 medium_code=0
 
-.tran 5p 39n
+.tran 5p 45n
 .control
 run
 write range_low.raw v(rf_out)

@@ -24,6 +24,11 @@ xref vdd iref bench_reference
 * en high, where the ring rests balanced. En falls at 0.1 ns, the kicks latch
 * the ring once vring has fallen to the base-current level (6 ns at ss_cold),
 * and the DCO is enabled from that state at t_enable.
+* The balanced ring draws little current, so at that DC point vring would climb
+* towards vdd and push the DAC into triode, and the DAC's gate capacitance
+* would then kick the filtered bias on the way back. vring is held at 0.6 V
+* for the DC point only.
+.ic v(xdut.vring)=0.6
 ven en_drive 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 {t_enable} 0 {t_enable+50p} {vdd} {t_disable} {vdd} {t_disable+50p} 0 {t_reenable} 0 {t_reenable+50p} {vdd})
 ren en_drive en 1k
 

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] dco_run.tcl]
 
 set target 2.440e9
 set vdd $env(SIGNOFF_VDD)
-set stop 30n
+set stop 32n
 
 # the code as one number of medium units, coarse unit = 56
 proc units {coarse medium} {expr {56 * $coarse + $medium}}
@@ -54,8 +54,11 @@ puts "coarse_code = $coarse"
 puts "medium_code = $medium"
 puts [format "f_out_ghz = %.6f" [expr {$frequency / 1e9}]]
 
-# supply pushing at that code, vdd +- 50 mV
-set up [dco::frequency [dco::run pushing_up [dict create coarse_code $coarse medium_code $medium vdd [expr {$vdd + 0.05}]] $stop] [expr {$vdd + 0.05}]]
-set down [dco::frequency [dco::run pushing_down [dict create coarse_code $coarse medium_code $medium vdd [expr {$vdd - 0.05}]] $stop] [expr {$vdd - 0.05}]]
-puts [format "pushing_mhz_per_v = %.3f" [expr {abs($up - $down) / 0.1 / 1e6}]]
+# Supply pushing at that code over 100 mV around the corner's supply, kept
+# inside the 1.08 to 1.32 V range of the supply
+set low [expr {min(max($vdd - 0.05, 1.08), 1.22)}]
+set high [expr {$low + 0.1}]
+set up [dco::frequency [dco::run pushing_up [dict create coarse_code $coarse medium_code $medium vdd $high] $stop] $high]
+set down [dco::frequency [dco::run pushing_down [dict create coarse_code $coarse medium_code $medium vdd $low] $stop] $low]
+puts [format "pushing_mhz_per_v = %.3f" [expr {abs($up - $down) / ($high - $low) / 1e6}]]
 puts "runs = [expr {[llength $tried] + 2}]"

@@ -5,7 +5,7 @@ set raw [run_raw main]
 set vdd $env(SIGNOFF_VDD)
 set time [meas::vector $raw time]
 set settle 22e-9
-puts [format "f_out_ghz = %.6f" [expr {[output_frequency $raw $settle] / 1e9}]]
+puts [format "f_out_ghz = %.6f" [expr {[output_frequency $raw $settle 24] / 1e9}]]
 
 # idle current before enable, active power after settling
 set current [meas::vector $raw i(vsupply)]
