@@ -1,7 +1,7 @@
 * main: the whole DCO started by enable, at the code for 2.440 GHz at tt
 .include stimulus.sp
 .include dut.sp
-.param coarse_code=13 medium_code=29
+.param coarse_code=12 medium_code=51
 
 .tran 5p 34n
 .control

@@ -2,7 +2,7 @@
 * DAC current and a frequency-to-current gain from one transient run
 .include stimulus.sp
 .include dut.sp
-.param coarse_code=13 medium_code=29 vring_hold=0.72
+.param coarse_code=12 medium_code=51 vring_hold=0.72
 
 * Bias and DAC at the code into vring held at its running value. The noise
 * current flows through a 1 Ohm sense resistor.
@@ -34,7 +34,7 @@ vm3_up m3_up 0 {vdd*bit(medium_code+8, 8)}
 vm4_up m4_up 0 {vdd*bit(medium_code+8, 16)}
 vm5_up m5_up 0 {vdd*bit(medium_code+8, 32)}
 vring_up ring_up 0 {vring_hold}
-.param coarse_code1=13 medium_code1=37 t_code1=30n
+.param coarse_code1=12 medium_code1=59 t_code1=30n
 
 vnoise_in noise_in 0 dc 0 ac 1
 rnoise_in noise_in 0 1meg

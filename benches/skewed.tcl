@@ -38,7 +38,7 @@ proc run_point {process temp vdd coarse medium} {
     puts $deck ".include [file join $benches stimulus.sp]"
     puts $deck ".include [file join $benches dut.sp]"
     puts $deck ".param coarse_code=$coarse medium_code=$medium"
-    puts $deck ".tran 5p 34n"
+    puts $deck ".tran 5p 40n"
     puts $deck ".control"
     puts $deck "run"
     set nodes [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat "v(xdut.xcore.p" $k ")"}]
@@ -105,7 +105,7 @@ exec xargs -P $parallel -L 1 [info nameofexecutable] [file normalize [info scrip
 set lines {}
 lappend lines "Skewed-corner sweep" "===================" ""
 lappend lines "Written by \`\`benches/skewed.tcl\`\` (\`\`make skewed\`\`) from schematic runs of the"
-lappend lines "whole DCO, 34 ns each, enabled at 10 ns, typical resistors and"
+lappend lines "whole DCO, 40 ns each, enabled at 10 ns, typical resistors and"
 lappend lines "capacitors. Start-up is timed as in the startup bench; swing is rf_out's"
 lappend lines "peak-to-peak after 22 ns." ""
 lappend lines ".. list-table::" "   :header-rows: 1" ""

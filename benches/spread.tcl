@@ -6,8 +6,8 @@ set vdd $env(SIGNOFF_VDD)
 set stop 29n
 set settle 21e-9
 set step_ps 2.2
-set coarse 13
-set medium 29
+set coarse 12
+set medium 51
 
 # Intervals between rising rf_out edges, labelled from the falling edge of
 # ro_clk (restored phase 1, the fast edge). One phase step before it, the next

@@ -3,7 +3,7 @@
 .include dut.sp
 .param coarse_code=8 medium_code=0
 
-.tran 5p 34n
+.tran 5p 36n
 .control
 run
 write step_low.raw v(rf_out)

@@ -72,6 +72,26 @@ at 6 ns. The kicked pair and the idle current are measured just before
 enable, once the supply current has settled. This departs from starting at a
 DC point with ``en`` low.
 
+Bias kicked by the benches' own start
+-------------------------------------
+With the DC point taken with ``en`` high, the balanced ring drew so little
+current that vring rose to 1.03 V at ss_cold, the DAC went into triode, and
+when vring fell after ``en`` went low the DAC's gate capacitance pulled the
+filtered cascode bias away. The filter takes 27 us to recover, so every
+later figure carried the error: at ss_cold and code (15,63) the output read
+2.65 GHz against 2.38 GHz from a clean start, and 2.44 GHz at tt came out
+1.2% high. vring is now held at 0.6 V for the DC point only. The same
+coupling acts in the chip whenever vring swings while the DAC is in triode,
+which the headroom row keeps from happening in operation.
+
+Ring too slow for the top of the band at ss_cold
+------------------------------------------------
+From a clean start the ring reaches only 2.447 GHz at code (15,63) at
+ss_cold, where vring is 0.823 V (run A of the README), so
+``range_highest_code`` misses 2.48 GHz there and stays on the pending list. The stage would need about 3% more
+speed at 0.83 V, which the latch, restorer and kick loads do not leave in this
+first cut.
+
 Bias filter leakage
 -------------------
 With a 3 MOhm filter resistor the gate leakage of the DAC and of the filter's

@@ -92,7 +92,8 @@ yet also stand in ``signoff/pending``.
      - CI time of the plan's run counts was over the limit on two cores.
      - major
      - Output step 5 ps, a secant search seeded from two runs, short runs.
-     - CPU time of each bench in the CI record of the README.
+     - CPU time of each bench, printed by ``.ci/run`` after the sign-off
+       run (``benches/cpu_times.tcl``); figures of one run in the README.
    * - DR11
      - The bias mirror's noise, gained into vring, would set the phase noise.
      - minor

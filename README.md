@@ -20,7 +20,41 @@ simulated from its schematic. Nothing is drawn yet.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from one
+of two runs of this release:
+
+- run A: `signoff run signoff/dco.toml`, the whole configuration, on commit
+  9439db5;
+- run B: `signoff sim signoff/dco.toml main --corner tt` and
+  `signoff sim signoff/dco.toml step --corner ss_cold`, after the main code was
+  set to (12,51), the code that the tune bench of run A found for tt, and the
+  step run was lengthened to hold 24 output edges at ss_cold.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| main_typical, output at the typical code | 2.438 to 2.442 GHz | 2.4405 | | | B |
+| power at 2.44 GHz | at most 4 mW | 2.98 | | | B |
+| main_every_corner, after the secant search | 2.438 to 2.442 GHz | 2.4405 (12,51) | 2.4399 (15,56) | 2.4399 (9,23) | A |
+| range_lowest_code, (0,0) | at most 2.402 GHz | 1.600 | 1.474 | 1.775 | A |
+| range_highest_code, (15,63) | at least 2.480 GHz | 2.631 | **2.447, unmet** | 2.869 | A |
+| medium_step at coarse 8 | 0.5 to 1.8 MHz | 1.129 | 1.066 | 1.197 | A, B (ss_cold) |
+| supply_pushing | at most 80 MHz/V | **85.6, unmet** | **133.5, unmet** | 60.5 | A |
+| startup | at most 20 ns | 0.28 | 0.32 | 0.24 (0.28 at -20 C) | A |
+| dac_headroom at 1.08 V | at least 0.25 V | 0.337 | 0.257 | 0.432 | A |
+| edge_spread, 10 mismatch samples | at most 5 ps | **3.4 to 20.2, unmet** | | | A |
+| phase_noise (stretch, estimate from .noise) | at most -85 dBc/Hz | -68.9 | | | A |
+| dac_compliance (project) | at least 0.99 | 0.9976 | 0.9985 | 0.9956 | A |
+| kick_pair (project) | at least 0.5 | 0.887 | 0.867 | 0.871 | A |
+| code_step (project) | at most 3 ns | 2.03 | 0.51 | 0.35 | A |
+| restart (project) | at most 20 ns | 0.16 | 0.18 | 0.18 | A |
+
+Rows not met, and the model and calibration rows that have no bench yet, stand
+in `signoff/pending` with their reasons. The untrimmed edge spread in run A
+was 18 to 32 ps. The phase-noise estimate is dominated by the DAC's own
+current noise (129 pA/rtHz at 1 MHz). Run A took 17.6 minutes on 8 cores and
+108 CPU-minutes in all; each bench's share is printed by
+`tclsh benches/cpu_times.tcl` after a run. Under that load the main run (34 ns)
+took 107 s, more than the 60 s per 25 ns that the plan budgets.
 
 ## Running it
 
