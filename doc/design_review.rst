@@ -66,7 +66,7 @@ yet also stand in ``signoff/pending``.
        with its width cut by 30% and the loads 30% stronger at that point.
      - project row ``startup`` at ff_hot and -20 C; ``make skewed`` over sf
        and fs, -20 and 85 C, 1.08 and 1.32 V, both extreme codes, recorded
-       in ``doc/skewed.rst``.
+       in the skewed-corner record.
    * - DR7
      - A multi-run bench whose second run aborts reads the first run's raw
        file, so pushing reads 0 MHz/V and passes.
