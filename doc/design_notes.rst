@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each design failure met on the way, with its cause and the fix. Figures are
-from single ngspice runs of the block or of the whole DCO, on the schematic.
+Each design failure met on the way, with its cause and the fix. Unless a
+section names another run, its figures come from single ngspice runs of the
+block or of the whole DCO on the schematic, made while the fix was found; CI
+does not repeat them.
 
 Ring too slow at ss_cold
 ------------------------
