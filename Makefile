@@ -4,9 +4,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all sim test skewed clean
+.PHONY: all sim test skewed trim_temperature clean layout plot
 
-all: $(NETLISTS)
+all: $(NETLISTS) layout
 
 # xschem writes the top .subckt as a comment, so it is restored here
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
@@ -20,10 +20,35 @@ sim: all
 
 test: all
 	tclsh tests/all.tcl
+	signoff run signoff/ring_core.toml
 	signoff run signoff/dco.toml
 
 skewed: all
 	tclsh benches/skewed.tcl
 
+trim_temperature: all
+	tclsh benches/trim_temperature.tcl
+
 clean:
 	rm -rf build
+
+# drawn ring core: GDS from the Magic script, and the schematic that LVS reads
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+RING_LEAVES := ring_stage dcvs_restorer kick_switch kick_driver ring_decap
+
+layout: build/layout/ring_core.gds build/layout/ring_core_lvs.spice
+
+build/layout/ring_core.gds: layout/ring_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring_core.tcl > build/layout/ring_core.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS for ring_core, see build/layout/ring_core.log"; exit 1; }
+
+build/layout/ring_core_lvs.spice: $(patsubst %,build/xschem/%.spice,$(RING_LEAVES)) spice/ring_core.spice
+	@mkdir -p build/layout
+	cat $^ > $@
+
+# picture of the drawn core for the documents (layout/plot.py)
+plot: doc/ring_core.png
+
+doc/ring_core.png: build/layout/ring_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 900

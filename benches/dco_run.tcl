@@ -42,8 +42,8 @@ proc dco::run {name params stop {save {v(rf_out) v(ro_clk) i(vsupply)}}} {
     return [meas::read_raw $raw]
 }
 
-# output frequency over the settled part of a run
-proc dco::frequency {raw vdd {settle 22e-9}} {
+# output frequency over the settled part of a run, or over a window of it
+proc dco::frequency {raw vdd {settle 22e-9} {before Inf} {edges 16}} {
     set time [meas::vector $raw time]
-    return [meas::frequency $time [meas::vector $raw rf_out] [expr {$vdd / 2.0}] -after $settle -min_edges 16]
+    return [meas::frequency $time [meas::vector $raw rf_out] [expr {$vdd / 2.0}] -after $settle -before $before -min_edges $edges]
 }

@@ -3,13 +3,14 @@
 .include dut.sp
 .param coarse_code=0 medium_code=0
 
-.tran 5p 45n
+* The highest code needs a shorter record for its 32 output edges.
+.tran 5p 48n
 .control
 run
 write range_low.raw v(rf_out)
 alterparam coarse_code=15
 alterparam medium_code=63
 reset
-run
+tran 5p 36n
 write range_high.raw v(rf_out)
 .endc

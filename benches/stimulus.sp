@@ -2,13 +2,16 @@
 * Codes and trims are .params so that a multi-run bench changes only source
 * values, which keeps one mismatch sample across its runs. A bench that steps
 * the code sets the second and third codes and their times.
-.param coarse_code=8 medium_code=32 trim_code0=8 trim_code4=8 trim_code8=8 trim_code12=8
+.param coarse_code=8 medium_code=32 trim_code0=16 trim_code4=16 trim_code8=16 trim_code12=16
 .param coarse_code1=0 medium_code1=0 coarse_code2=0 medium_code2=0 t_code1=1 t_code2=2
 .param t_enable=10n t_disable=1 t_reenable=2
+.param supply_start=1 t_ramp=1p en_start=1 vring_start=0.6
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
 * supply, its current read by the post scripts
-vsupply vdd 0 {vdd}
+* The supply and en start as shares of vdd, so that the power-up bench can
+* ramp both from 0.
+vsupply vdd 0 pwl(0 {vdd*supply_start} {t_ramp} {vdd})
 
 * 20 uA reference with about 20 MOhm of output impedance. Like a real one it
 * cannot lift its output above its own supply; an ideal source drove iref to
@@ -28,8 +31,8 @@ xref vdd iref bench_reference
 * towards vdd and push the DAC into triode, and the DAC's gate capacitance
 * would then kick the filtered bias on the way back. vring is held at 0.6 V
 * for the DC point only.
-.ic v(xdut.vring)=0.6
-ven en_drive 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 {t_enable} 0 {t_enable+50p} {vdd} {t_disable} {vdd} {t_disable+50p} 0 {t_reenable} 0 {t_reenable+50p} {vdd})
+.ic v(xdut.vring)={vring_start}
+ven en_drive 0 pwl(0 {vdd*en_start} 0.1n {vdd*en_start} 0.15n 0 {t_enable} 0 {t_enable+50p} {vdd} {t_disable} {vdd} {t_disable+50p} 0 {t_reenable} 0 {t_reenable+50p} {vdd})
 ren en_drive en 1k
 
 * code bits, each through 1 kOhm
@@ -55,22 +58,27 @@ rm4 m4_drive medium4 1k
 rm5 m5_drive medium5 1k
 
 * trim bits, static, each through 1 kOhm
+* The trim benches change them inside a run with alter, so they are plain dc sources.
 vt0 t0_drive 0 {vdd*bit(trim_code0, 1)}
 vt1 t1_drive 0 {vdd*bit(trim_code0, 2)}
 vt2 t2_drive 0 {vdd*bit(trim_code0, 4)}
 vt3 t3_drive 0 {vdd*bit(trim_code0, 8)}
-vt4 t4_drive 0 {vdd*bit(trim_code4, 1)}
-vt5 t5_drive 0 {vdd*bit(trim_code4, 2)}
-vt6 t6_drive 0 {vdd*bit(trim_code4, 4)}
-vt7 t7_drive 0 {vdd*bit(trim_code4, 8)}
-vt8 t8_drive 0 {vdd*bit(trim_code8, 1)}
-vt9 t9_drive 0 {vdd*bit(trim_code8, 2)}
-vt10 t10_drive 0 {vdd*bit(trim_code8, 4)}
-vt11 t11_drive 0 {vdd*bit(trim_code8, 8)}
-vt12 t12_drive 0 {vdd*bit(trim_code12, 1)}
-vt13 t13_drive 0 {vdd*bit(trim_code12, 2)}
-vt14 t14_drive 0 {vdd*bit(trim_code12, 4)}
-vt15 t15_drive 0 {vdd*bit(trim_code12, 8)}
+vt4 t4_drive 0 {vdd*bit(trim_code0, 16)}
+vt5 t5_drive 0 {vdd*bit(trim_code4, 1)}
+vt6 t6_drive 0 {vdd*bit(trim_code4, 2)}
+vt7 t7_drive 0 {vdd*bit(trim_code4, 4)}
+vt8 t8_drive 0 {vdd*bit(trim_code4, 8)}
+vt9 t9_drive 0 {vdd*bit(trim_code4, 16)}
+vt10 t10_drive 0 {vdd*bit(trim_code8, 1)}
+vt11 t11_drive 0 {vdd*bit(trim_code8, 2)}
+vt12 t12_drive 0 {vdd*bit(trim_code8, 4)}
+vt13 t13_drive 0 {vdd*bit(trim_code8, 8)}
+vt14 t14_drive 0 {vdd*bit(trim_code8, 16)}
+vt15 t15_drive 0 {vdd*bit(trim_code12, 1)}
+vt16 t16_drive 0 {vdd*bit(trim_code12, 2)}
+vt17 t17_drive 0 {vdd*bit(trim_code12, 4)}
+vt18 t18_drive 0 {vdd*bit(trim_code12, 8)}
+vt19 t19_drive 0 {vdd*bit(trim_code12, 16)}
 rt0 t0_drive trim0 1k
 rt1 t1_drive trim1 1k
 rt2 t2_drive trim2 1k
@@ -87,3 +95,7 @@ rt12 t12_drive trim12 1k
 rt13 t13_drive trim13 1k
 rt14 t14_drive trim14 1k
 rt15 t15_drive trim15 1k
+rt16 t16_drive trim16 1k
+rt17 t17_drive trim17 1k
+rt18 t18_drive trim18 1k
+rt19 t19_drive trim19 1k

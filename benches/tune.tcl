@@ -1,10 +1,14 @@
-# tune: coarse-then-medium secant search for 2.440 GHz on the transistors,
-# then supply pushing at the code found
+# tune: coarse-then-medium search for 2.440 GHz on the transistors, seeded by
+# a fit, then supply pushing at the code found
 source [file join [file dirname [info script]] dco_run.tcl]
 
 set target 2.440e9
 set vdd $env(SIGNOFF_VDD)
-set stop 32n
+
+# vring settles with a time constant of about 3 ns after enable, so the clean
+# runs are read from 16 ns after it
+set stop 36n
+set settle 26e-9
 
 # the code as one number of medium units, coarse unit = 56
 proc units {coarse medium} {expr {56 * $coarse + $medium}}
@@ -14,35 +18,72 @@ proc code_of {units} {
     return [list $coarse $medium]
 }
 
+# Seed: one run stepping through three coarse codes at medium 32, each read
+# over seven nanoseconds (two ring periods at least). These frequencies are
+# not fully settled, so they only place the search.
+set seeds {4 9 14}
+set windows {{16e-9 23e-9} {28e-9 35e-9} {40e-9 47e-9}}
+set seed_params [dict create coarse_code 4 medium_code 32 coarse_code1 9 medium_code1 32 \
+    coarse_code2 14 medium_code2 32 t_code1 23n t_code2 35n]
+set raw [dco::run tune_seed $seed_params 47n]
+set fit {}
+foreach coarse $seeds window $windows {
+    lassign $window from to
+    set frequency [dco::frequency $raw $vdd $from $to 9]
+    lappend fit [list [units $coarse 32] $frequency]
+    puts [format "seed (%d,32): f = %.6f GHz" $coarse [expr {$frequency / 1e9}]]
+}
+
+# quadratic through the three seeds, solved for the target by Newton steps
+proc fitted {fit units} {
+    set sum 0.0
+    foreach point $fit {
+        lassign $point ui fi
+        set term $fi
+        foreach other $fit {
+            set uj [lindex $other 0]
+            if {$uj != $ui} {
+                set term [expr {$term * ($units - $uj) / double($ui - $uj)}]
+            }
+        }
+        set sum [expr {$sum + $term}]
+    }
+    return $sum
+}
+proc slope {fit units} {
+    expr {([fitted $fit [expr {$units + 1.0}]] - [fitted $fit [expr {$units - 1.0}]]) / 2.0}
+}
+set guess [lindex $fit 1 0]
+for {set i 0} {$i < 20} {incr i} {
+    set guess [expr {$guess + ($target - [fitted $fit $guess]) / [slope $fit $guess]}]
+}
+# A target outside the code range leaves the search at the end code, whose
+# frequency is then reported and judged.
+if {$guess < 0 || $guess > [units 15 63]} {
+    puts [format "the fit puts 2.44 GHz at %.1f units, outside the code range" $guess]
+    set guess [expr {max(0, min([units 15 63], $guess))}]
+}
+
+# Clean runs, each from its own start: the fit's slope corrects each one
+# until the code repeats. Only these frequencies are reported.
 set tried {}
 proc run_code {coarse medium} {
-    global tried vdd stop
+    global tried vdd stop settle
     set raw [dco::run tune[llength $tried] [dict create coarse_code $coarse medium_code $medium] $stop]
-    set frequency [dco::frequency $raw $vdd]
+    set frequency [dco::frequency $raw $vdd $settle]
     lappend tried [list [units $coarse $medium] $frequency $coarse $medium]
     puts [format "run %d: code (%d,%d) f = %.6f GHz" [llength $tried] $coarse $medium [expr {$frequency / 1e9}]]
     return $frequency
 }
-
-# Coarse first at medium 32, from two codes a third of the range apart, then
-# secant steps on the two nearest points until the medium code repeats.
-run_code 5 32
-run_code 10 32
-for {set step 0} {$step < 4} {incr step} {
-    set near [lrange [lsort -real -index 0 [lmap point $tried {
-        list [expr {abs([lindex $point 1] - $target)}] {*}$point
-    }]] 0 1]
-    lassign [lindex $near 0] - u1 f1
-    lassign [lindex $near 1] - u2 f2
-    if {$f1 == $f2} {
-        error "two runs gave the same frequency, the search cannot go on"
-    }
-    set next [expr {$u1 + ($target - $f1) * ($u2 - $u1) / ($f2 - $f1)}]
+set next $guess
+for {set step 0} {$step < 3} {incr step} {
     lassign [code_of $next] coarse medium
     if {[lsearch -exact -index 0 $tried [units $coarse $medium]] >= 0} {
         break
     }
-    run_code $coarse $medium
+    set frequency [run_code $coarse $medium]
+    set units [units $coarse $medium]
+    set next [expr {$units + ($target - $frequency) / [slope $fit $units]}]
 }
 
 # the nearest code found
@@ -54,11 +95,10 @@ puts "coarse_code = $coarse"
 puts "medium_code = $medium"
 puts [format "f_out_ghz = %.6f" [expr {$frequency / 1e9}]]
 
-# Supply pushing at that code over 100 mV around the corner's supply, kept
-# inside the 1.08 to 1.32 V range of the supply
-set low [expr {min(max($vdd - 0.05, 1.08), 1.22)}]
-set high [expr {$low + 0.1}]
-set up [dco::frequency [dco::run pushing_up [dict create coarse_code $coarse medium_code $medium vdd $high] $stop] $high]
-set down [dco::frequency [dco::run pushing_down [dict create coarse_code $coarse medium_code $medium vdd $low] $stop] $low]
-puts [format "pushing_mhz_per_v = %.3f" [expr {abs($up - $down) / ($high - $low) / 1e6}]]
+# Supply pushing at that code over 50 mV from the corner's supply, toward the
+# inside of the 1.08 to 1.32 V range; the run at the corner's supply is the
+# one that gave f_out_ghz above.
+set other [expr {$vdd + 0.05 > 1.32 ? $vdd - 0.05 : $vdd + 0.05}]
+set pushed [dco::frequency [dco::run pushing [dict create coarse_code $coarse medium_code $medium vdd $other] $stop] $other $settle]
+puts [format "pushing_mhz_per_v = %.3f" [expr {abs($pushed - $frequency) / abs($other - $vdd) / 1e6}]]
 puts "runs = [expr {[llength $tried] + 2}]"

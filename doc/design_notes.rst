@@ -110,3 +110,129 @@ stage 7 p output) low. Low-side kicks alone can never leave every pair
 antiphase, so the stage 7 pair rests low-low and its own inverter resolves it
 on enable. A high-side kick on p8 would have to beat the 8 um ring NMOS, and
 its dummy drains on all 16 nodes would cost more than 10% of ring speed.
+
+Phase-noise estimate read the bench's own resistor
+--------------------------------------------------
+The noise bench turned the DAC current into a voltage with a 1 Ohm sense
+resistor, whose thermal noise sqrt(4kT/R) is 129 pA/rtHz. That was the whole
+"DAC current noise" of the first release. The bench now senses the current
+with a current-controlled voltage source, which is noiseless, and lists each
+device group's share from ngspice's noise summary. At tt the DAC's unit
+sources then give 12.8 of 14.2 pA/rtHz and the filter resistors 5.7, and the
+estimate comes to -82.7 dBc/Hz (rehearsal run of the whole configuration on
+the extracted core, before the third speed pass).
+
+One device per finger is slower than one device with ng
+-------------------------------------------------------
+Magic extracts every finger as a device of its own, and the kit divides a
+device's outer fringe capacitance by ``ng``. An 8 um NMOS at ss_cold showed
+7.9 fF of gate charge written with ng=4 and 10.3 fF written as four 2 um
+devices. Written the way the layout extracts, the first release's ring ran at
+526 MHz instead of 619 MHz alone at ss_cold and 455 uA, so its 2.447 GHz at
+(15,63) was optimistic. The schematics are now written one instance per
+finger, and the loads on a ring node were cut (latch 0.45/0.3 um, restorer
+input 2 x 0.8 um, its supply and load PMOS 0.48 um), which gave 566 MHz on the
+schematic. The extracted core, whose devices carry pre_layout=0 and less gate
+charge, ran at 580.3 MHz and vring 0.825 V in the same bench (ring bench at
+455 uA, ss_cold). The output at (15,63) is then about 2.32 GHz at ss_cold,
+short of 2.48 GHz.
+
+A third pass on the extracted core cut the restorer's load on the ring node
+(input 2 x 0.65 um, supply and load PMOS 0.4 um, output NMOS 2 x 0.85 um to
+keep its falling edge), which gave 585.8 MHz (ring bench, ss_cold, 455 uA).
+Narrower inverters push vring over 0.83 V, because at a fixed current vring is
+set by the inverters' drive, and the latch at 0.3 um once broke the code-step
+row at tt. Editing the extracted netlist showed where the rest sits: about
+13 fF of each node's 52 fF is wiring, 7.6 fF of it to the supplies. Halving
+that coupling alone gives about 627 MHz, and halving all ring-node wiring
+about 665 MHz, so the next step is the drawing, not the sizes.
+
+A smaller kick let the ring latch in common mode
+------------------------------------------------
+With the kick and its dummies at 0.8 um, the ring alone at ss_cold and
+1.18 V, with 459 uA through the kicks while en was low, ended with every pair
+equal and vring at 0.92 V. The kick went back to 1.2 um.
+
+DAC current followed the supply through the bias copies
+-------------------------------------------------------
+The DAC current moved 6 to 8 %/V with vdd at a fixed vring, which was most of
+the first release's pushing. The NMOS copy that feeds the vbp replica had its
+drain on a node that follows vdd. The copies now use 4 um long devices and the
+vbp copy has an NMOS cascode. A first cascode with its gate at iref pushed the
+copy into triode (5% less current), and one fed from vbp allowed a state with
+no current, so its gate now comes from a diode fed by the vbc branch. The DAC
+current then moves 1.1 to 2.4 %/V.
+
+Pushing read before vring had settled
+-------------------------------------
+vring settles with a time constant of about 3 ns after enable. At ss_cold the
+same two runs read +94 MHz/V over 14 to 24 ns and +19 MHz/V over 26 to 40 ns.
+The tune bench now reads its clean runs from 16 ns after enable.
+
+Code step kicked the cascode bias
+---------------------------------
+Switching coarse bit 3 on moved vbc by about 4 mV through the cascodes'
+gate-drain capacitance, and the 0.9 MOhm filter let it recover with a 13 to
+21 us time constant. In a DAC-alone transient over 100 us, with the output
+taken as proportional to the DAC current, the first calibration window after
+the step lost 3.9 counts at tt and 9.8 at ss_cold. The vbc filter resistor
+is now about 30 kOhm, which leaves -0.25 and -1.24 counts. The 27 us filter
+now acts on vbp alone. The DAC current noise at 1 MHz moved from 13.64 to
+13.73 pA/rtHz.
+
+Data phases straight onto the branches
+--------------------------------------
+To shorten the data paths each restored data phase drove its branch directly,
+with the windows one phase step earlier. The node then stayed high for only
+one phase step and one gate after the data edge. At tt with every trim code at
+31 it peaked at 0.92 V and rf_out swung 0.20 V, and at sf, 85 C, 1.08 V and
+(15,63) rf_out did not switch. The decode delay grows with the gate delay
+while the phase step is set by the frequency, so only a data delay made of
+gates keeps the high and low times equal. The windows and the data delay went
+back to the first release's arrangement.
+
+Combined node short of swing at sf, 85 C and 1.08 V
+---------------------------------------------------
+At sf, 85 C, 1.08 V and (15,63) rf_out swung 0.69 V. The slow NMOS sets two
+edges there: the node's fall at the hand-over and the falling data edge onto
+the branch gates. Widening only the branch NMOS loaded the data delay, and the
+node then peaked at 0.85 V. The data delay's output NMOS is now 6 um, the
+branch NMOS pair 4 um, the window NAND's NMOS 6 um and the sense inverter's
+NMOS 3 um, and rf_out swings 1.15 V there.
+
+Trim steps not binary
+---------------------
+The first 5-bit bank drove every bit with the same small inverter. A bit
+with more capacitors sees more channel charge on its own switched node, so its
+step from code 15 to 16 was 2.1 LSB. Both drivers now grow with the weight,
+and the bank measures 0.08 LSB DNL and 0.37 LSB INL (tt, no mismatch).
+
+Trim set at 27 C drifts at 85 C
+-------------------------------
+With the codes set at 27 C, two of three samples spread 6.8 and 6.6 ps at
+85 C at the same code, and one still 5.4 ps near the 27 C frequency. The
+restorer's error grows with the ring's swing and with temperature, and the trim
+cancels it at one point only. Not fixed; it needs a smaller restorer error.
+
+Layout of the ring core
+-----------------------
+The first drawing carried 18 to 21 fF of wiring on each ring node, 6.2 fF of
+it between p0 and p8, and the extracted ring ran at 355 MHz against 445 MHz on
+the schematic (ring bench, tt, 250 uA). Complementary nodes were pulled apart,
+the outputs moved to the middle of the stage, the vring plate under the
+channel was removed and the drain bars shortened, which gave 13 to 15 fF. A
+keeper's gate contact sat 0.16 um from its diffusion contact (M1.b) and got its
+own poly contact. Stale Magic cell files once gave an empty GDS, so the script
+saves none. A fold landed on its own pin and another shorted p15 to p8, so the
+folds now pick a side with clearance.
+
+After the third sizing pass the stage's gate tracks were reordered so that an
+inverter's output no longer runs next to its own input, which swings the other
+way and so counts its coupling about twice, and in the restorer the in-phase
+output now separates the two inputs. That cut each ring node's coupling to
+opposite-swinging nodes and gave 592.8 MHz against 585.8 MHz (ring bench,
+ss_cold, 455 uA, extracted). Two other orders were tried and dropped: one
+raised the coupling between complementary nodes from 1.42 to 1.47 fF, the
+other coupled the restorer's inputs to its internal nodes (0.24 to 0.79 fF).
+The coupling to the supplies did not move, because it scales with wire length
+(about 90 um a node), so halving it needs a new floorplan.

@@ -48,8 +48,9 @@ yet also stand in ``signoff/pending``.
      - No clamp. I0 stays on vring and kick switches hold the ring latched
        while en is low (see R3).
      - ``startup`` prints ``kick_pair_ratio`` just before enable (project
-       row, at least 0.5); the planted fault ``no_kick`` must fail
-       ``startup``.
+       row ``kick_pair``, at least 0.5); the planted fault ``no_kick`` must
+       fail ``kick_pair``. With the kicks removed the ring still starts in
+       simulation, so the start time alone does not catch it.
    * - DR5
      - At (0,0) and ss_cold four good periods take 10 ns, so a 25 ns record
        cannot show a legal start; code steps and re-enable had no bench.
@@ -126,3 +127,141 @@ yet also stand in ``signoff/pending``.
        ring's NMOS would have cost more than 10% of ring speed in dummy
        drains.
      - ``startup`` at every corner with ``kick_pair_ratio``.
+
+Review of the first release
+---------------------------
+
+The first release was reviewed by reading its netlists and benches and from
+one whole CI run on a clean clone (23.7 minutes on 8 cores, 131 CPU-minutes).
+Two cases of the plan's second review (DR12, DR14) go in the same table.
+Figures named here come from the runs that the design notes give for each
+case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FR1
+     - range_highest_code at ss_cold: 2.447 GHz at (15,63) with vring
+       0.823 V, so the ring lacks speed inside the 0.25 V headroom.
+     - blocker
+     - Loads on a ring node split on the core alone at a fixed current and
+       cut (latch halved, restorer input and its gated supply smaller). The
+       same split showed that the first release's figure was optimistic:
+       written one device per finger, as the layout extracts, the stage
+       loses 12 to 16% of its speed. A third pass on the extracted core (smaller
+       restorer input) reached 585.8 MHz at ss_cold against the 620 MHz that
+       2.48 GHz needs. Not closed: the ring node's wiring (13 fF of 52 fF,
+       7.6 fF of it to the supplies) is what is left to cut, in the drawing.
+     - ``range`` at ss_cold on the extracted core; ``ring`` bench of the
+       core alone at three corners.
+   * - FR2
+     - supply_pushing 85.6 MHz/V at tt and 133.5 at ss_cold.
+     - major
+     - DAC current against vdd at a fixed vring was 6 to 8 %/V, all of it
+       from the NMOS copy feeding the vbp replica, whose drain followed vdd.
+       The copies now have 4 um long devices and the vbp copy a cascode
+       (gate from its own diode), which gives 1.1 to 2.4 %/V. The ring at a
+       fixed current moves by -1.5 to -2.1 %/V.
+     - ``tune`` at every corner (pushing from 16 ns after enable, once vring
+       has settled).
+   * - FR3
+     - edge_spread 18 to 32 ps untrimmed, 3.0 to 19.3 ps after the one-pass
+       trim.
+     - blocker
+     - The split of one mismatch run into ring, restorer and combiner shows
+       the restorer's contended flip holding about 95% of the variance. The
+       trim bank went to 5 bits (31 unit capacitors, step 1.42 ps, range
+       44 ps, 20-bit port), and the spread bench now measures, corrects with
+       the nominal step, measures again and corrects with the steps seen on
+       the part, inside one ngspice session per sample. Ten samples on the
+       extracted core trim to @SPREADX@ ps.
+     - ``spread``, ten samples at tt; ``make trim_temperature`` for the
+       codes set at 27 C and kept at -20 and 85 C.
+   * - FR4
+     - Magic extracts each finger as a device of its own, while a schematic
+       device with ``ng`` draws its mismatch once.
+     - major
+     - Every multi-finger device of the ring core and the combiner is
+       written as one instance per finger. It also showed that the kit
+       gives such devices more fringe capacitance than one device with
+       ``ng`` (FR1).
+     - LVS of the drawn core; ``spread`` on the extracted core.
+   * - FR5
+     - rf_out swings 0.69 V at sf, 85 C, 1.08 V and code (15,63).
+     - major
+     - The two NMOS-timed edges of the combined node were slow there. The
+       branch NMOS pair, the data delay's output NMOS, the window NAND and
+       the sense inverter's NMOS were widened, which gives 1.15 V of swing.
+     - ``make skewed`` (crossed corners, recorded).
+   * - FR6
+     - CI used 131 CPU-minutes, and the second and third releases would add
+       about 170.
+     - major
+     - ``tune`` seeds its search from one run stepping three coarse codes
+       and a quadratic fit, and reads pushing against the run at the
+       corner's supply (four runs instead of up to eight); ``spread`` trims
+       inside one session per sample (18 CPU-minutes for ten, was 33); the
+       highest code of ``range`` runs shorter, and DAC compliance moved to a
+       DC bench of its own. @FR6@
+     - CPU time of each bench printed by ``.ci/run``; total in the README.
+   * - FR7
+     - Phase-noise estimate -68 dBc/Hz, dominated by 129 pA/rtHz of DAC
+       current noise.
+     - minor
+     - The 129 pA/rtHz was the 1 Ohm sense resistor's own thermal noise
+       (4kT/R). The bench now senses the current with a noiseless
+       current-controlled source and lists every device group. The DAC's unit
+       sources now hold 12.8 of 14.2 pA/rtHz, for -82.7 dBc/Hz at tt; larger
+       unit sources are left for the next release.
+     - ``noise`` prints each group's share.
+   * - FR8
+     - The PA slice inputs were a custom inverter.
+     - minor
+     - Each slice input is the kit's ``sg13g2_nand2_2`` with its enable
+       input high.
+     - Every whole-DCO bench.
+   * - FR9
+     - The review table said that the ``no_kick`` fault must fail
+       ``startup``; it fails ``kick_pair``.
+     - minor
+     - DR4's row now says ``kick_pair`` and why.
+     - Fault ``no_kick``.
+   * - FR10
+     - No bench started from power-up.
+     - minor
+     - ``powerup`` ramps vdd from 0 over 10 us with en low, enables at
+       240 us and prints the bias filter's time constant and the start-up
+       time (project rows ``powerup_start`` and ``bias_settling``).
+     - ``powerup`` at every corner.
+   * - FR11
+     - A code step kicks the filtered cascode bias, and the filter's 27 us
+       recovery spans the calibration window after the step.
+     - major
+     - A DAC-alone step of coarse bit 3 moved the first window's count by
+       -3.9 (tt), -9.8 (ss_cold) and -1.7 (ff_hot) counts. The vbc filter
+       resistor went from 0.9 MOhm to about 30 kOhm, so vbc recovers in 1 to
+       3 us, which leaves -0.25, -1.24 and -0.10 counts. ss_cold still
+       misses one count by a quarter.
+     - DAC-alone transient of the design notes (not in CI); listed in
+       ``signoff/pending``.
+   * - DR12
+     - CI CPU would reach about 300 minutes with the extracted core, the
+       trim passes, the model and the faults.
+     - blocker
+     - As FR6, with a budget of 200 CPU-minutes for the whole CI.
+     - ``.ci/run`` prints each bench's time.
+   * - DR14
+     - Trim rounding spreads the intervals by up to twice the step, and a
+       one-pass trim with a wrong nominal step cannot reach 5 ps.
+     - major
+     - Step 1.42 ps (end points), two corrections, the second with the
+       measured steps. The range covers about +-2.4 sigma of the untrimmed
+       edge error rather than +-4 sigma, and two single steps are 1.53
+       and 1.54 ps.
+     - ``spread``; listed in ``signoff/pending``.

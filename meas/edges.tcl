@@ -1,7 +1,7 @@
 # Threshold crossings, frequency and combined-edge intervals
 
 # crossing times of one waveform, empty when there are none
-proc meas::Crossings {t v level direction after} {
+proc meas::Crossings {t v level direction after {before Inf}} {
     set result {}
     set previousTime [lindex $t 0]
     set previousValue [lindex $v 0]
@@ -12,7 +12,7 @@ proc meas::Crossings {t v level direction after} {
             if {$direction eq "both" || ($now && $direction eq "rise") || (!$now && $direction eq "fall")} {
                 set crossing [expr {$previousTime + ($level - $previousValue)
                     * ($time - $previousTime) / double($value - $previousValue)}]
-                if {$crossing >= $after} {
+                if {$crossing >= $after && $crossing < $before} {
                     lappend result $crossing
                 }
             }
@@ -24,21 +24,45 @@ proc meas::Crossings {t v level direction after} {
     return $result
 }
 
-# -rise is the default; a waveform that never crosses is an error
-proc meas::crossings {t v level args} {
-    set options [options crossings $args {after -Inf direction rise} \
-        {-rise {direction rise} -fall {direction fall} -both {direction both}}]
-    number level $level
+# the -after and -before bounds of a time window, checked
+proc meas::Window {options} {
     set after [dict get $options after]
+    set before [dict get $options before]
     if {$after ne "-Inf"} {
         number -after $after
     }
+    if {$before ne "Inf"} {
+        number -before $before
+        if {$after ne "-Inf" && $before <= $after} {
+            error "-before $before must be later than -after $after"
+        }
+    }
+    return [list $after $before]
+}
+
+proc meas::WindowText {after before} {
+    set text ""
+    if {$after ne "-Inf"} {
+        append text " after $after s"
+    }
+    if {$before ne "Inf"} {
+        append text " before $before s"
+    }
+    return $text
+}
+
+# -rise is the default; a waveform that never crosses is an error
+proc meas::crossings {t v level args} {
+    set options [options crossings $args {after -Inf before Inf direction rise} \
+        {-rise {direction rise} -fall {direction fall} -both {direction both}}]
+    number level $level
+    lassign [Window $options] after before
     check_waveform crossings $t $v
     set direction [dict get $options direction]
-    set result [Crossings $t $v $level $direction $after]
+    set result [Crossings $t $v $level $direction $after $before]
     if {![llength $result]} {
         set which [dict get {rise "rising " fall "falling " both ""} $direction]
-        set where [expr {$after eq "-Inf" ? "" : " after $after s"}]
+        set where [WindowText $after $before]
         error "no ${which}crossing of $level$where"
     }
     return $result
@@ -46,18 +70,15 @@ proc meas::crossings {t v level args} {
 
 # mean frequency over rising edges, (n-1)/(last-first)
 proc meas::frequency {t v level args} {
-    set options [options frequency $args {after -Inf min_edges 8}]
+    set options [options frequency $args {after -Inf before Inf min_edges 8}]
     number level $level
-    set after [dict get $options after]
-    if {$after ne "-Inf"} {
-        number -after $after
-    }
+    lassign [Window $options] after before
     set least [count -min_edges [dict get $options min_edges] 2]
     check_waveform frequency $t $v
-    set edges [Crossings $t $v $level rise $after]
+    set edges [Crossings $t $v $level rise $after $before]
     set found [llength $edges]
     if {$found < $least} {
-        set where [expr {$after eq "-Inf" ? "" : " after $after s"}]
+        set where [WindowText $after $before]
         error "only $found rising edges through $level$where, need at least $least"
     }
     set span [expr {[lindex $edges end] - [lindex $edges 0]}]

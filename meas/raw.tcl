@@ -1,7 +1,16 @@
 # ngspice raw files, binary and ASCII
 
 # Complex plots are read as their real part, and "flags" says so.
-proc meas::read_raw {path} {
+# ngspice's noise summary names some flicker terms twice; "-repeats drop"
+# leaves every repeated name out instead of failing.
+proc meas::read_raw {path args} {
+    set repeats error
+    foreach {option value} $args {
+        if {$option ne "-repeats" || $value ni {error drop}} {
+            error "read_raw: unknown option \"$option $value\", expected -repeats error|drop"
+        }
+        set repeats $value
+    }
     if {![file exists $path]} {
         error "raw file $path does not exist"
     }
@@ -24,7 +33,7 @@ proc meas::read_raw {path} {
     set plot {}
     set total [string length $bytes]
     while {$position < $total} {
-        set plot [ReadPlot $path $bytes position]
+        set plot [ReadPlot $path $bytes position $repeats]
         # skip blank lines between plots
         if {![regexp -start $position -indices {\S} $bytes found]} {
             break
@@ -34,7 +43,7 @@ proc meas::read_raw {path} {
     return $plot
 }
 
-proc meas::ReadPlot {path bytes positionName} {
+proc meas::ReadPlot {path bytes positionName repeats} {
     upvar 1 $positionName position
     set header [dict create title "" plot "" flags ""]
     set variables {}
@@ -107,8 +116,16 @@ proc meas::ReadPlot {path bytes positionName} {
     if {$points == 0} {
         error "raw file $path: plot \"[dict get $header plot]\" has no points"
     }
+    set repeated {}
     if {[llength [lsort -unique $variables]] != $expected} {
-        error "raw file $path: variable names repeat"
+        if {$repeats eq "error"} {
+            error "raw file $path: variable names repeat"
+        }
+        foreach name [lsort -unique $variables] {
+            if {[llength [lsearch -all -exact $variables $name]] > 1} {
+                lappend repeated $name
+            }
+        }
     }
     set complex [expr {"complex" in [string tolower [dict get $header flags]]}]
 
@@ -132,11 +149,14 @@ proc meas::ReadPlot {path bytes positionName} {
     append script "foreach [list $columns] \$values [list $body]\n" $result
     set lists [apply [list values $script] $values]
     set data [dict create]
+    set kept {}
     foreach name $variables list $lists {
+        if {$name in $repeated} continue
         CheckFinite $path $name $list
         dict set data $name $list
+        lappend kept $name
     }
-    dict set header names $variables
+    dict set header names $kept
     dict set header points $points
     dict set header data $data
     return $header

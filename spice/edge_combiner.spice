@@ -1,11 +1,12 @@
 * edge_combiner: four windowed branches on one node, then an inverter pair
 
-.subckt edge_combiner vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 comb
+.subckt edge_combiner vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 comb
 
 * windows
 * Branch j is open over [4j-2, 4j+2) phase steps, from the fall of ph(4j+6)
-* to the fall of ph(4j+10). The decode delays both ends by two or three gates,
-* and the data delay moves the data edge by as much.
+* to the fall of ph(4j+10). The decode delays both ends by one to three gates,
+* and the data delay moves the data edge by two, so the node spends equal
+* times high and low at every corner.
 xwindow0 vdd vss ph6  ph10 en0 enb0 window_gate
 xwindow1 vdd vss ph10 ph14 en1 enb1 window_gate
 xwindow2 vdd vss ph14 ph2  en2 enb2 window_gate
@@ -29,11 +30,11 @@ xbranch3 vdd vss data3 en3 enb3 node tristate_branch
 Xsense vdd vss node node_b comb_sense
 Xdrive vdd vss node_b comb comb_drive
 
-* delay trim on the data phases
-Xtrim0 vdd vss ph0 trim0 trim1 trim2 trim3 trim_bank
-Xtrim4 vdd vss ph4 trim4 trim5 trim6 trim7 trim_bank
-Xtrim8 vdd vss ph8 trim8 trim9 trim10 trim11 trim_bank
-Xtrim12 vdd vss ph12 trim12 trim13 trim14 trim15 trim_bank
+* delay trim on the data phases, five bits each
+Xtrim0 vdd vss ph0 trim0 trim1 trim2 trim3 trim4 trim_bank
+Xtrim4 vdd vss ph4 trim5 trim6 trim7 trim8 trim9 trim_bank
+Xtrim8 vdd vss ph8 trim10 trim11 trim12 trim13 trim14 trim_bank
+Xtrim12 vdd vss ph12 trim15 trim16 trim17 trim18 trim19 trim_bank
 
 * spare phases, loaded like the window phases
 Xspare1 vdd vss ph1 phase_load

@@ -52,24 +52,4 @@ xrestore7 vdd vss p7 p15 ph7 ph15 dcvs_restorer
 
 xdecap vring vss ring_decap
 
-* estimated wire loads
-* Ring nodes are short stage-to-stage wires of equal length (about 15 um),
-* restored phases run about 40 um to the combiner.
-xwp0  p0  vss cparasitic c=2f
-xwp1  p1  vss cparasitic c=2f
-xwp2  p2  vss cparasitic c=2f
-xwp3  p3  vss cparasitic c=2f
-xwp4  p4  vss cparasitic c=2f
-xwp5  p5  vss cparasitic c=2f
-xwp6  p6  vss cparasitic c=2f
-xwp7  p7  vss cparasitic c=2f
-xwp8  p8  vss cparasitic c=2f
-xwp9  p9  vss cparasitic c=2f
-xwp10 p10 vss cparasitic c=2f
-xwp11 p11 vss cparasitic c=2f
-xwp12 p12 vss cparasitic c=2f
-xwp13 p13 vss cparasitic c=2f
-xwp14 p14 vss cparasitic c=2f
-xwp15 p15 vss cparasitic c=2f
-xwr vring vss cparasitic c=10f
 .ends ring_core

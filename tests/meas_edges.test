@@ -92,6 +92,32 @@ test edges-2.7 {too few edges after -after} -body {
     meas::frequency $grid $v 0.6 -after 13e-9
 } -returnCodes error -result {only 7 rising edges through 0.6 after 13e-9 s, need at least 8}
 
+test edges-2.8 {-before closes the window, slow part then fast part} -body {
+    set t [meas_grid 20e-9 3e-12 17e-12]
+    set slow [meas_clock $t 1e-9 0.3e-9]
+    set fast [meas_clock $t 0.5e-9 0.05e-9]
+    set v [lmap time $t a $slow b $fast {expr {$time < 10e-9 ? $a : $b}}]
+    list [meas::frequency $t $v 0.6 -before 9.99e-9] [meas::frequency $t $v 0.6 -after 10.01e-9 -before 19.99e-9] \
+        [llength [meas::crossings $t $v 0.6 -after 2e-9 -before 5e-9]]
+} -match near -result {{1e9 2e9 3} 1}
+
+test edges-2.9 {fast part then slow part, the other order} -body {
+    set t [meas_grid 20e-9 3e-12 17e-12]
+    set slow [meas_clock $t 1e-9 0.3e-9]
+    set fast [meas_clock $t 0.5e-9 0.05e-9]
+    set v [lmap time $t a $slow b $fast {expr {$time < 10e-9 ? $b : $a}}]
+    list [meas::frequency $t $v 0.6 -before 9.99e-9] [meas::frequency $t $v 0.6 -after 10.01e-9]
+} -match near -result {{2e9 1e9} 1}
+
+test edges-2.10 {too few edges inside the window} -body {
+    set v [meas_clock $grid 1e-9 0.3e-9]
+    meas::frequency $grid $v 0.6 -after 2e-9 -before 8e-9
+} -returnCodes error -result {only 6 rising edges through 0.6 after 2e-9 s before 8e-9 s, need at least 8}
+
+test edges-2.11 {a window that ends before it starts fails} -body {
+    meas::crossings $grid [meas_clock $grid 1e-9 0.3e-9] 0.6 -after 5e-9 -before 4e-9
+} -returnCodes error -result {-before 4e-9 must be later than -after 5e-9}
+
 # combined-edge intervals
 proc comb_edges {first lengths groups {before 2}} {
     set edges {}

@@ -78,6 +78,19 @@ test raw-3.4 {garbled binary header fails} -constraints simulated -body {
     meas::read_raw [meas_edit $binary [file join $scratch garbled.bin] {Plotname: } "\x01\xfe\x00\x7f"]
 } -returnCodes error -match glob -result {*cannot parse header line*}
 
+test raw-3.5 {repeated names fail by default} -constraints simulated -body {
+    meas::read_raw [meas_edit $ascii [file join $scratch repeated.asc] {\tv\(slow\)\t} "\tv(hold)\t"]
+} -returnCodes error -match glob -result {*variable names repeat}
+
+test raw-3.6 {repeated names dropped on request, the rest read} -constraints simulated -body {
+    set raw [meas::read_raw [meas_edit $ascii [file join $scratch repeated.asc] {\tv\(slow\)\t} "\tv(hold)\t"] -repeats drop]
+    list [dict get $raw names] [format %.3f [lindex [meas::vector $raw ramp] end]]
+} -result {{time v(ramp) v(fast) v(xdut.ph0)} 1.200}
+
+test raw-3.7 {unknown option fails} -constraints simulated -body {
+    meas::read_raw $ascii -repeats keep
+} -returnCodes error -match glob -result {read_raw: unknown option*}
+
 test raw-3.5 {text that is no raw file fails} -body {
     meas::read_raw [makeFile "* a SPICE deck\nr1 a b 1k\n.end" deck.raw]
 } -returnCodes error -match glob -result {*cannot parse header line "\* a SPICE deck"}

@@ -4,19 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {pa_slice_load: one SC-PA slice input, output left open} -400 -420 0 0 0.3 0.3 {}
+T {pa_slice_load: one SC-PA slice input, the slice's AND gate with its enable high, output left open} -400 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -340 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -340 -330 0 0 {name=p2 lab=vss}
 C {ipin.sym} -340 -300 0 0 {name=p3 lab=in}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -70 0 1 {name=l1 sig_type=std_logic lab=out}
-C {lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 -130 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -100 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {slice input PMOS as drawn in the PA} 70 -125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l5 sig_type=std_logic lab=out}
-C {lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 130 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {slice input NMOS as drawn in the PA} 70 75 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 0 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
+T {kit gate as the slice draws it; the data input sits next to the output, so its Miller charge is counted} 70 -45 0 0 0.2 0.2 {}
+C {lab_pin.sym} -60 -20 0 0 {name=l1 sig_type=std_logic lab=in}
+C {lab_pin.sym} -60 20 0 0 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 60 0 0 1 {name=l3 sig_type=std_logic lab=out}

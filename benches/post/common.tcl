@@ -12,3 +12,14 @@ proc output_frequency {raw {settle 22e-9} {edges 32}} {
     set time [meas::vector $raw time]
     return [meas::frequency $time [meas::vector $raw rf_out] [expr {$::env(SIGNOFF_VDD) / 2.0}] -after $settle -min_edges $edges]
 }
+
+# the eight differences p(k) - p(k+8) of the ring nodes, for meas::startup
+proc ring_diffs {raw} {
+    set diffs {}
+    for {set k 0} {$k < 8} {incr k} {
+        set p [meas::vector $raw v(xdut.xcore.p$k)]
+        set n [meas::vector $raw v(xdut.xcore.p[expr {$k + 8}])]
+        lappend diffs [lmap a $p b $n {expr {$a - $b}}]
+    }
+    return $diffs
+}

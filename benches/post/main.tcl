@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] common.tcl]
 set raw [run_raw main]
 set vdd $env(SIGNOFF_VDD)
 set time [meas::vector $raw time]
-set settle 22e-9
+set settle 26e-9
 puts [format "f_out_ghz = %.6f" [expr {[output_frequency $raw $settle 24] / 1e9}]]
 
 # idle current before enable, active power after settling

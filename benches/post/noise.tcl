@@ -19,20 +19,62 @@ set f_before [expr {([llength $before] - 1) / ([lindex $before end] - [lindex $b
 set f_after [expr {([llength $after] - 1) / ([lindex $after end] - [lindex $after 0])}]
 # the DAC copies at the DC point, before their shared code lines step
 set current [lindex [meas::vector $raw i(vhold)] 0]
-set current_up [lindex [meas::vector $raw i(vring_up)] 0]
-set gain [expr {($f_after - $f_before) / ($current_up - $current)}]
+set current_step [lindex [meas::vector $raw i(vring_step)] 0]
+set gain [expr {($f_after - $f_before) / ($current_step - $current)}]
 puts [format "kdco_mhz_per_ua = %.4f" [expr {$gain / 1e12}]]
 
-# current noise densities at 1 MHz through the 1 Ohm sense resistors
-proc density {name} {
-    set raw [run_raw $name]
-    set frequency [meas::vector $raw frequency]
-    set spectrum [meas::vector $raw onoise_spectrum]
-    return [meas::value_at $frequency $spectrum $::offset]
+# Current noise at 1 MHz by device group. Devices outside the noise copy of
+# the bias and DAC (the DCO itself, the gain copies) land in "elsewhere",
+# which must stay near zero. The noise plot gives each device's
+# share as onoise_<device> and its parts (thermal, flicker, gate and so on)
+# under the same name with a suffix; only the shares are summed. ngspice
+# names some parts twice, which are left out of the reading.
+set devices [meas::read_raw [file join $env(SIGNOFF_DIR) noise_devices.raw] -repeats drop]
+set frequency [meas::vector $devices frequency]
+set parts {flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell body end 1overf thermal}
+set groups {
+    unit_sources      {^(n\.)?xdac_noise\.x(base|coarse|medium)[^.]*\.xmp1\.}
+    cascodes          {^(n\.)?xdac_noise\.x(base|coarse|medium)[^.]*\.xmp2\.}
+    switches          {^(n\.)?xdac_noise\.x(coarse|medium)[^.]*\.xmp[34]\.}
+    bit_gates         {^(n\.)?xdac_noise\.xgate}
+    filter_resistors  {^(n\.)?xbias_noise\.xr}
+    filter_capacitors {^(n\.)?xbias_noise\.xmc}
+    bias_mirror       {^(n\.)?xbias_noise\.xm[np]}
+    reference         {^(r\.)?xref_noise\.}
+    elsewhere         {.}
 }
-set total [density noise_total]
-set dac [density noise_dac]
-set bias [expr {sqrt(max(0.0, $total * $total - $dac * $dac))}]
+set power [dict create]
+set sum 0.0
+foreach name [dict get $devices names] {
+    if {![regexp {^onoise_(.+)$} $name -> device] || $device eq "spectrum"} continue
+    if {[regexp {_([a-z0-9]+)$} $device -> suffix] && $suffix in $parts} continue
+    set density [meas::value_at $frequency [meas::vector $devices $name] $offset]
+    set found ""
+    foreach {group pattern} $groups {
+        if {[regexp $pattern $device]} {
+            set found $group
+            break
+        }
+    }
+    if {$found eq ""} {
+        error "noise source $device fits no device group"
+    }
+    dict set power $found [expr {([dict exists $power $found] ? [dict get $power $found] : 0.0) + $density * $density}]
+    set sum [expr {$sum + $density * $density}]
+}
+set spectrum [meas::value_at $frequency [meas::vector $devices onoise_spectrum] $offset]
+if {abs(sqrt($sum) - $spectrum) > 0.02 * $spectrum} {
+    error [format "device shares add up to %.3g A/rtHz, the spectrum says %.3g" [expr {sqrt($sum)}] $spectrum]
+}
+foreach {group pattern} $groups {
+    set share [expr {[dict exists $power $group] ? sqrt([dict get $power $group]) : 0.0}]
+    puts [format "noise_%s_pa = %.3f" $group [expr {$share * 1e12}]]
+}
+set dac [expr {sqrt([tcl::mathop::+ 0.0 {*}[lmap group {unit_sources cascodes switches bit_gates} {
+    expr {[dict exists $power $group] ? [dict get $power $group] : 0.0}
+}]])}]
+set bias [expr {sqrt(max(0.0, $spectrum * $spectrum - $dac * $dac))}]
+set total $spectrum
 puts [format "noise_total_pa = %.3f" [expr {$total * 1e12}]]
 puts [format "noise_dac_pa = %.3f" [expr {$dac * 1e12}]]
 puts [format "noise_bias_pa = %.3f" [expr {$bias * 1e12}]]
@@ -49,6 +91,8 @@ proc level_dbc {noise} {
 # frequency, since the 4x combiner multiplies the ring's phase.
 set temperature [expr {$env(SIGNOFF_TEMP) + 273.15}]
 set ring [meas::average $time [meas::vector $raw v(xdut.vring)] 22e-9 30e-9]
+# vring of the running DCO, which the deck's vring_hold must match
+puts [format "vring_run_v = %.4f" $ring]
 set power [expr {$current * $ring}]
 set characteristic [expr {$ring - 0.35}]
 set ring_dbc [expr {10 * log10(8.0 / 3 * $boltzmann * $temperature / $power * $ring / $characteristic * pow($f_before / $offset, 2))}]

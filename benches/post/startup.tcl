@@ -4,12 +4,7 @@ source [file join [file dirname [info script]] common.tcl]
 set raw [run_raw startup]
 set time [meas::vector $raw time]
 set vdd $env(SIGNOFF_VDD)
-set diffs {}
-for {set k 0} {$k < 8} {incr k} {
-    set p [meas::vector $raw v(xdut.xcore.p$k)]
-    set n [meas::vector $raw v(xdut.xcore.p[expr {$k + 8}])]
-    lappend diffs [lmap a $p b $n {expr {$a - $b}}]
-}
+set diffs [ring_diffs $raw]
 
 # kicked pair just before enable, as a share of vring
 set before [expr {[lindex [meas::crossings $time [meas::vector $raw en] [expr {$vdd / 2}] -rise] 0] - 0.1e-9}]

@@ -11,12 +11,18 @@ built yet).
 
 ```
  iref 20uA -> dco_bias -vbp,vbc (RC)-> dco_dac --vring--> ring_core --ph[15:0]--> edge_combiner -> rf_buffer -> rf_out -> 8 x pa_slice_load
-                      en, coarse[3:0], medium[5:0] -+      8 stages,       ^ trim[15:0]                          (bench load)
+                      en, coarse[3:0], medium[5:0] -+      8 stages,       ^ trim[19:0]                          (bench load)
                                                            8 restorers     +-- ro_clk = ph[1] (to the calibration prescaler)
 ```
 
-This is the first release: every analog block is a first cut in transistors,
-simulated from its schematic. Nothing is drawn yet.
+![Drawn ring core](doc/ring_core.png)
+
+The ring core (eight stages, the kick and the eight restorers) is drawn by
+`layout/ring_core.tcl` (81.0 by 49.7 um, picture above, made by `make plot`
+from the GDS). Every bench simulates it extracted from that layout, with the
+other blocks from their schematics. The stages sit in two facing rows, folded
+so that every stage-to-stage wire, the end cross included, is 12.8 um long,
+with each restorer beside its stage and dummy stages at the row ends.
 
 ## Results
 
@@ -61,11 +67,16 @@ took 107 s, more than the 60 s per 25 ns that the plan budgets.
 | Command | What it does |
 |---|---|
 | `make sim` | The main job: the whole DCO at tt, started by enable, prints `f_out_ghz` and `power_mw` |
-| `make test` | The tcltest suites of `meas/`, then `signoff run` on `signoff/dco.toml` |
-| `make skewed` | The skewed-corner sweep (sf and fs, -20 and 85 C, 1.08 and 1.32 V, both extreme codes), recorded in `doc/skewed.rst` |
+| `make` | Netlists of the schematics, and the drawn core's GDS and LVS netlist (`make layout`) |
+| `make test` | The tcltest suites of `meas/`, then `signoff run` on `signoff/ring_core.toml` and `signoff/dco.toml` |
+| `make skewed` | The crossed-corner sweep (sf and fs at -20 and 85 C and 1.08 and 1.32 V, ss with bcs and ff with wcs passives, both extreme codes), recorded in `doc/skewed.rst` |
+| `make trim_temperature` | Trim codes of three mismatch samples set at 27 C and kept at -20 and 85 C, recorded in `doc/trim_temperature.rst` |
+| `make plot` | The picture of the drawn core, `doc/ring_core.png`, from the GDS by KLayout's Python (`layout/plot.py`) |
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem,
-tclsh 8.6 with tcllib, and `signoff`, the sign-off command of this machine.
+Magic, Netgen, KLayout, tclsh 8.6 with tcllib, and `signoff`, the sign-off
+command of this machine (it runs DRC, LVS and the extraction of the drawn
+core). `make plot` also needs `$PYTHON_EXE` with the klayout module.
 `signoff run` prints its verdict on its last line, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, which lists every row and part not met or not built yet.
@@ -79,46 +90,78 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 | en | in | enable; low holds the ring latched on the base current |
 | coarse[3:0] | in | coarse code, 56 medium steps a coarse step |
 | medium[5:0] | in | medium code |
-| trim[15:0] | in | edge trim, four 4-bit codes (mid code 8), see below |
+| trim[19:0] | in | edge trim, four 5-bit codes (mid code 16), see below |
 | rf_out | out | 2.4 GHz output to the PA slices |
 | ro_clk | out | restored ring phase 1, for the calibration prescaler |
 
 ## Edge trim
 
-The four combined-edge intervals differ by the mismatch of their paths, which
-shows up as spurs at fRF/4 and fRF/2. Each data phase has a 4-bit delay trim of
-about 2 ps a step, with code 8 in the middle. It is set on a tester from the
-DCO's pins alone:
+The four combined-edge intervals differ by the mismatch of their paths, most
+of it in the restorers, and the difference shows up as spurs at fRF/4 and
+fRF/2. Each data phase therefore has a 5-bit delay trim, a bank of 31 switched
+MOS capacitors on the restored phase with code 16 in the middle.
 
-1. With all trims at 8, measure the rising edges of rf_out with a
-   time-interval analyser, triggered by the falling edge of ro_clk and
-   delayed by 1/16 of its period. The next rf_out edge is the one timed by
-   data phase 0, then phases 4, 8 and 12.
-2. Average each of the four intervals over many cycles and turn them into
-   edge errors (each edge against the mean edge).
-3. Set each nibble to 8 minus its edge error over the trim step: trim[3:0]
-   for the edge of phase 0, trim[7:4] for phase 4, trim[11:8] for phase 8 and
-   trim[15:12] for phase 12.
+| Bits | Trims the edge of |
+|---|---|
+| trim[4:0] | data phase 0 |
+| trim[9:5] | data phase 4 |
+| trim[14:10] | data phase 8 |
+| trim[19:15] | data phase 12 |
 
-The `spread` bench runs exactly this procedure on ten mismatch samples.
+The codes are set once, on a tester, from the DCO's pins alone:
+
+1. With every code at 16, time the rising edges of rf_out with a
+   time-interval analyser. Trigger on the falling edge of ro_clk and move the
+   trigger one sixteenth of the ring period earlier, which is where data phase
+   0 falls. The first rf_out edge after the trigger is the one timed by data
+   phase 0, and the next three belong to phases 4, 8 and 12.
+2. Average over many ring periods. Each edge's time after the trigger, less
+   its share of the period (0, T/4, T/2 or 3T/4), is the delay of its path.
+3. Move each code by the difference between a common target and its path
+   delay, divided by the nominal step of 1.4 ps. The target is chosen within
+   one step of the mean delay so that the rounded codes leave the smallest
+   spread of intervals.
+4. Measure again. Each path's own step is its change in delay over its change
+   in code. A path whose code did not move takes the mean step of the others.
+5. Correct once more from the second measurement with those steps, and keep
+   the codes.
+
+A later edge needs a lower code. The `spread` bench runs exactly this
+procedure on ten mismatch samples, inside one simulation per sample, and
+`make trim_temperature` keeps the codes of three samples at -20 C and 85 C
+and writes the record in `doc/trim_temperature.rst`. The bank's step and
+linearity come from `benches/trim_step.tcl` (tt, no mismatch, schematic):
+
+| Figure | Value |
+|---|---|
+| step, end points | 1.42 ps |
+| largest single step (codes 3 to 4) | 1.54 ps |
+| range, code 0 to 31 | 44.0 ps |
+| INL, against the end-point line | 0.37 LSB |
+| DNL | 0.08 LSB |
+
+The edge errors move with the ring's swing, so the codes hold best at the code
+and temperature where they were set. A trim set at 27 C left up to 5.4 ps at
+85 C on a sample with large errors (see the trim record).
 
 ## Layout of the project
 
 | Folder | Holds |
 |---|---|
 | xschem/ | leaf schematics and the project's xschemrc |
+| layout/ | Magic script of the drawn ring core, and the script of its picture |
 | spice/ | hand-written SPICE above the leaves |
 | benches/ | ngspice decks, post scripts and command benches (Tcl) |
 | meas/ | Tcl measurement package |
-| signoff/ | `dco.toml`, the copy of the locked limits, `pending` |
+| signoff/ | `dco.toml`, `ring_core.toml`, the copies of the locked limits, `pending` |
 | tests/ | tcltest suites, test inputs, planted faults |
-| doc/ | design review, design notes, skewed-corner record |
+| doc/ | design review, design notes, the crossed-corner and trim records, the core's picture |
 
 Changes against the 40 nm design of "A 486 uW All-Digital Bluetooth Low Energy
 Transmitter with Ring Oscillator Based ADPLL for IoT applications" (Section
 III): the phase count is halved to 16, because a 51 ps stage is out of reach at
 ss_cold within the DAC headroom; restorers are added, because the ring swings
 only to vring; the combiner windows are rescaled to the 16-phase grid and
-decoded once per branch from falling edges; a delay trim sits on each data
-phase, because this process's matching at this power cannot hold the edge
-spread alone.
+decoded once per branch from falling edges; a 5-bit delay trim sits on each
+data phase, because this process's matching at this power cannot hold the
+edge spread alone.

@@ -4,20 +4,20 @@ Tcl measurement package for the DCO benches (`package require meas 1.0`, namespa
 
 | Command | Returns |
 |---|---|
-| `read_raw path` | dict with `title`, `plot`, `flags`, `names`, `points`, `data` (name to list of doubles) |
+| `read_raw path ?-repeats error\|drop?` | dict with `title`, `plot`, `flags`, `names`, `points`, `data` (name to list of doubles) |
 | `vector raw name` | one vector, name in any case, with or without `v(...)` |
 | `value_at t v time` | linear interpolation at one time |
-| `crossings t v level ?-rise\|-fall\|-both? ?-after T?` | interpolated crossing times, rising by default |
-| `frequency t v level ?-after T? ?-min_edges N?` | mean frequency in Hz over rising edges, N defaults to 8 |
+| `crossings t v level ?-rise\|-fall\|-both? ?-after T? ?-before T?` | interpolated crossing times, rising by default |
+| `frequency t v level ?-after T? ?-before T? ?-min_edges N?` | mean frequency in Hz over rising edges, N defaults to 8 |
 | `intervals edges ?-reference T? ?-min_groups N?` | mean of each of the four combined-edge paths, N defaults to 4 |
 | `spread values` | max minus min |
 | `startup t diffs t_enable ?-min_swing V? ?-periods N?` | start-up time in seconds, defaults 0.1 V and 4 periods |
 | `run_ngspice deck raw ?-log file? ?-timeout_s N?` | log text of a checked ngspice run |
 | `tone t v f ?-after T?` | `{magnitude phase}` of one frequency over whole periods |
 
-`read_raw` takes binary and ASCII files, and the last plot when a file holds several. Complex plots are read as their real part (the `flags` entry still says `complex`). A file that is missing or empty, a header that does not parse or whose variable count is wrong, data shorter than the point count, and values that are not finite numbers are all errors.
+`read_raw` takes binary and ASCII files, and the last plot when a file holds several. Repeated variable names are an error, unless `-repeats drop` is given, which leaves every repeated name out (ngspice's noise summary names some flicker terms twice). Complex plots are read as their real part (the `flags` entry still says `complex`). A file that is missing or empty, a header that does not parse or whose variable count is wrong, data shorter than the point count, and values that are not finite numbers are all errors.
 
-`crossings` fails when there is no crossing at all, and `frequency` fails below its edge count, because a frequency from two or three edges of a ring that is still settling looks plausible and is wrong.
+`-after` and `-before` bound a time window, so one record with stepped codes gives a frequency for each code. `crossings` fails when there is no crossing in the window, and `frequency` fails below its edge count, because a frequency from two or three edges of a ring that is still settling looks plausible and is wrong.
 
 `intervals` takes rising edges of `comb` at or after the reference (an edge of the timing phase 0), labels interval n as path n mod 4 and averages whole groups of four only.
 
