@@ -147,6 +147,14 @@ row at tt. Editing the extracted netlist showed where the rest sits: about
 that coupling alone gives about 627 MHz, and halving all ring-node wiring
 about 665 MHz, so the next step is the drawing, not the sizes.
 
+The third pass and the track reordering below were taken back. On the whole
+DCO (CI run of commit 6f4585e) rf_out stopped at (15,63) at ss_cold, one
+spread sample's untrimmed error ran past the trim range and left 31.4 ps, and
+the code-step row failed at tt (30 ns without seven good periods). The
+combiner's node already peaked at only 0.82 V at ss_cold and 2.27 GHz, so it,
+and not only the ring, limits the top of the band at the slow corner. The
+restorer and the layout are back to the second pass.
+
 A smaller kick let the ring latch in common mode
 ------------------------------------------------
 With the kick and its dummies at 0.8 um, the ring alone at ss_cold and
@@ -236,3 +244,14 @@ raised the coupling between complementary nodes from 1.42 to 1.47 fF, the
 other coupled the restorer's inputs to its internal nodes (0.24 to 0.79 fF).
 The coupling to the supplies did not move, because it scales with wire length
 (about 90 um a node), so halving it needs a new floorplan.
+
+Output stops at the highest code at two crossed corners
+-------------------------------------------------------
+The crossed-corner sweep of this release (the record of ``make skewed``)
+finds rf_out switching only 18 times in 14 ns at fs, 85 C, 1.08 V and not at
+all with ss devices and bcs passives at -20 C and 1.08 V, both at code
+(15,63); the lowest code runs there. An earlier single run at ss_cold, taken
+while the combiner was being changed, showed the ring still running and the
+combined node stuck between 0.33 and 0.98 V after a step to (15,63). The cause
+at these two points has not been found yet, and both stand in
+``signoff/pending``.

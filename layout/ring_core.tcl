@@ -8,13 +8,13 @@ array set size {
     latch_p    {0.45 0.13 1}
     latch_n    {0.3  0.13 1}
     kick       {1.2  0.13 1}
-    in_n       {0.65 0.13 2}
-    supply_p   {0.4  0.13 1}
-    load_p     {0.4  0.13 1}
+    in_n       {0.8  0.13 2}
+    supply_p   {0.48 0.13 1}
+    load_p     {0.48 0.13 1}
     first_p    {1.0  0.13 1}
     first_n    {0.3  0.13 1}
     out_p      {1.6  0.13 2}
-    out_n      {0.85 0.13 2}
+    out_n      {0.8  0.13 2}
     keeper_n   {0.2  0.5  1}
     driver_p   {2.0  0.13 1}
     driver_n   {1.0  0.13 1}
@@ -376,12 +376,10 @@ proc draw_stage {name kind} {
     cell_reset
     set w $cell_w
 
-    # rows and the gate channel, bottom to top. An inverter's input and
-    # output swing in opposite directions, so the kp track keeps outn's
-    # track away from inn's, and outp (in phase with inn) sits next to it.
+    # rows and the gate channel, bottom to top
     set n_y 1.1
     set mid_y [expr {$n_y + [tallest {inv_n latch_n kick}] + 1.0}]
-    set mid_top [channel mid $mid_y {outn kp {inn inp} outp}]
+    set mid_top [channel mid $mid_y {kp outn {inn inp} outp}]
     set p_y [expr {$mid_top + 1.05}]
     set h [expr {$p_y + [tallest {inv_p latch_p}] + 1.5}]
     set stage_h $h
@@ -482,9 +480,7 @@ proc draw_restorer {name} {
 
     set n_y 1.1
     set mid_y [expr {$n_y + [tallest {in_n keeper_n first_n out_n}] + 1.0}]
-    # y, which is in phase with in, separates the tracks of the two
-    # complementary inputs
-    set mid_top [channel mid $mid_y {in y inb yb x xb}]
+    set mid_top [channel mid $mid_y {in inb yb y x xb}]
     set p_y [expr {$mid_top + 1.05}]
     set h [expr {$p_y + [tallest {supply_p load_p first_p out_p}] + 1.3}]
     set rest_h $h

@@ -14,26 +14,26 @@ C {ipin.sym} -340 -180 0 0 {name=p4 lab=inb}
 C {opin.sym} -300 -160 0 0 {name=p5 lab=out}
 C {opin.sym} -300 -140 0 0 {name=p6 lab=outb}
 T {input pair} -40 180 0 0 0.25 0.25 {}
-T {2 fingers of 0.65u, small to spare the ring node: with the 0.4u supply and loads they still flip at 70% width with 130% loads, ff, -20 C} -40 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 270 0 0 {name=MN1_1 l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.221p ad=0.1235p ps=1.98u pd=1.03u
+T {2 fingers of 0.8u: loads a ring node by about an eighth of the stage inverter gate; still flips at 70% width with 130% loads, ff, -20 C} -40 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 270 0 0 {name=MN1_1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.272p ad=0.152p ps=2.28u pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 240 0 0 {name=l1 lab=x}
 C {lab_pin.sym} -20 270 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 300 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 270 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 270 0 0 {name=MN2_1 l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.221p ad=0.1235p ps=1.98u pd=1.03u
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 270 0 0 {name=MN2_1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.272p ad=0.152p ps=2.28u pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 520 240 0 0 {name=l5 lab=xb}
 C {lab_pin.sym} 480 270 0 0 {name=l6 lab=inb}
 C {lab_pin.sym} 520 300 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 520 270 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 270 0 0 {name=MN1_2 l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.221p ad=0.1235p ps=1.98u pd=1.03u
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 270 0 0 {name=MN1_2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.272p ad=0.152p ps=2.28u pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 240 0 0 {name=l9 lab=x}
 C {lab_pin.sym} 180 270 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 220 300 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 220 270 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 270 0 0 {name=MN2_2 l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.221p ad=0.1235p ps=1.98u pd=1.03u
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 270 0 0 {name=MN2_2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.272p ad=0.152p ps=2.28u pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 240 0 0 {name=l13 lab=xb}
 C {lab_pin.sym} 680 270 0 0 {name=l14 lab=inb}
@@ -41,13 +41,13 @@ C {lab_pin.sym} 720 300 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 720 270 0 0 {name=l16 lab=vss}
 T {same as MN1} 540 220 0 0 0.2 0.2 {}
 T {input-gated supply of the loads} -40 -140 0 0 0.25 0.25 {}
-T {in at vring leaves it only vdd - vring of drive, so MN1 wins by 30% at ff, -20 C, vring 0.62 V. At 0.3u the rising output edge no longer reaches the rail at ss_cold.} -40 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MS1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {in at vring leaves it only vdd - vring of drive, so MN1 wins by 30% at ff, -20 C, vring 0.62 V; scaled with MN1} -40 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MS1 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 -60 0 0 {name=l18 lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=l19 lab=s1}
 C {lab_pin.sym} 20 -60 0 0 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -60 0 0 {name=MS2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -60 0 0 {name=MS2 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -90 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 480 -60 0 0 {name=l22 lab=inb}
 C {lab_pin.sym} 520 -30 0 0 {name=l23 lab=s2}
@@ -55,12 +55,12 @@ C {lab_pin.sym} 520 -60 0 0 {name=l24 lab=vdd}
 T {same as MS1} 540 -100 0 0 0.2 0.2 {}
 T {cross-coupled loads} -40 40 0 0 0.25 0.25 {}
 T {fast pull-up; MS1 limits it while in is high} 40 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MP1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MP1 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 0 {name=l25 lab=s1}
 C {lab_pin.sym} -20 120 0 0 {name=l26 lab=xb}
 C {lab_pin.sym} 20 150 0 0 {name=l27 lab=x}
 C {lab_pin.sym} 20 120 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 120 0 0 {name=MP2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 120 0 0 {name=MP2 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 90 0 0 {name=l29 lab=s2}
 C {lab_pin.sym} 480 120 0 0 {name=l30 lab=x}
 C {lab_pin.sym} 520 150 0 0 {name=l31 lab=xb}
@@ -78,14 +78,14 @@ C {lab_pin.sym} 1020 30 0 0 {name=l37 lab=yb}
 C {lab_pin.sym} 980 60 0 0 {name=l38 lab=xb}
 C {lab_pin.sym} 1020 90 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1020 60 0 0 {name=l40 lab=vss}
-T {2 fingers each: drives about 30 fF of combiner gates and trim. The n fingers are 0.85u to make up for the small input pair, since the falling edge times the combiner.} 1300 -120 0 0 0.2 0.2 {}
+T {2 fingers each: drives about 30 fF of combiner gates and trim, 75 ps from 80 to 20% at ss_cold} 1300 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -60 0 0 {name=MP4_1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.544p ad=0.304p ps=3.88u pd=1.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1320 -90 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1280 -60 0 0 {name=l42 lab=yb}
 C {lab_pin.sym} 1320 -30 0 0 {name=l43 lab=out}
 C {lab_pin.sym} 1320 -60 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 60 0 0 {name=MN4_1 l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.289p ad=0.1615p ps=2.38u pd=1.23u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 60 0 0 {name=MN4_1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.272p ad=0.152p ps=2.28u pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1320 30 0 0 {name=l45 lab=out}
 C {lab_pin.sym} 1280 60 0 0 {name=l46 lab=yb}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 1520 -90 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1480 -60 0 0 {name=l50 lab=yb}
 C {lab_pin.sym} 1520 -30 0 0 {name=l51 lab=out}
 C {lab_pin.sym} 1520 -60 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 60 0 0 {name=MN4_2 l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.289p ad=0.1615p ps=2.38u pd=1.23u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 60 0 0 {name=MN4_2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.272p ad=0.152p ps=2.28u pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 30 0 0 {name=l53 lab=out}
 C {lab_pin.sym} 1480 60 0 0 {name=l54 lab=yb}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1320 210 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1280 240 0 0 {name=l66 lab=y}
 C {lab_pin.sym} 1320 270 0 0 {name=l67 lab=outb}
 C {lab_pin.sym} 1320 240 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=MN6_1 l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.289p ad=0.1615p ps=2.38u pd=1.23u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=MN6_1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.272p ad=0.152p ps=2.28u pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1320 330 0 0 {name=l69 lab=outb}
 C {lab_pin.sym} 1280 360 0 0 {name=l70 lab=y}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 1520 210 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1480 240 0 0 {name=l74 lab=y}
 C {lab_pin.sym} 1520 270 0 0 {name=l75 lab=outb}
 C {lab_pin.sym} 1520 240 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 360 0 0 {name=MN6_2 l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.289p ad=0.1615p ps=2.38u pd=1.23u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 360 0 0 {name=MN6_2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.272p ad=0.152p ps=2.28u pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 330 0 0 {name=l77 lab=outb}
 C {lab_pin.sym} 1480 360 0 0 {name=l78 lab=y}

@@ -26,41 +26,31 @@ with each restorer beside its stage and dummy stages at the row ends.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one
-of two runs of this release:
+Every transistor figure below comes from run C, `.ci/run` on a clean clone of
+commit @COMMIT@ with an empty HOME: `signoff run` on `signoff/ring_core.toml`
+and `signoff/dco.toml`. The ring core is extracted from its layout in every
+bench, and the bias, DAC, combiner and buffer are simulated from their
+schematics, so "extracted core" in the table means exactly that. The last
+column names the code or the samples where a row has them.
 
-- run A: `signoff run signoff/dco.toml`, the whole configuration, on commit
-  9439db5;
-- run B: `signoff sim signoff/dco.toml main --corner tt` and
-  `signoff sim signoff/dco.toml step --corner ss_cold`, after the main code was
-  set to (12,51), the code that the tune bench of run A found for tt, and the
-  step run was lengthened to hold 24 output edges at ss_cold.
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Note |
+|---|---|---|---|---|---|---|
+@TABLE@
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| main_typical, output at the typical code | 2.438 to 2.442 GHz | 2.4405 | | | B |
-| power at 2.44 GHz | at most 4 mW | 2.98 | | | B |
-| main_every_corner, after the secant search | 2.438 to 2.442 GHz | 2.4405 (12,51) | 2.4399 (15,56) | 2.4399 (9,23) | A |
-| range_lowest_code, (0,0) | at most 2.402 GHz | 1.600 | 1.474 | 1.775 | A |
-| range_highest_code, (15,63) | at least 2.480 GHz | 2.631 | **2.447, unmet** | 2.869 | A |
-| medium_step at coarse 8 | 0.5 to 1.8 MHz | 1.129 | 1.066 | 1.197 | A, B (ss_cold) |
-| supply_pushing | at most 80 MHz/V | **85.6, unmet** | **133.5, unmet** | 60.5 | A |
-| startup | at most 20 ns | 0.28 | 0.32 | 0.24 (0.28 at -20 C) | A |
-| dac_headroom at 1.08 V | at least 0.25 V | 0.337 | 0.257 | 0.432 | A |
-| edge_spread, 10 mismatch samples | at most 5 ps | **3.4 to 20.2, unmet** | | | A |
-| phase_noise (stretch, estimate from .noise) | at most -85 dBc/Hz | -68.9 | | | A |
-| dac_compliance (project) | at least 0.99 | 0.9976 | 0.9985 | 0.9956 | A |
-| kick_pair (project) | at least 0.5 | 0.887 | 0.867 | 0.871 | A |
-| code_step (project) | at most 3 ns | 2.03 | 0.51 | 0.35 | A |
-| restart (project) | at most 20 ns | 0.16 | 0.18 | 0.18 | A |
+Rows not met stand in `signoff/pending` with their reasons, and so do the
+model, calibration and flow rows that have no bench yet. The slow corner is
+the open problem of this release: at ss_cold the extracted ring reaches
+@RINGSS@ at the 0.83 V that the DAC headroom allows, so neither 2.44 GHz nor
+2.48 GHz is reachable there. Three attempts and what limits the ring are in
+the design notes and in `signoff/pending`; what is left to cut is the wiring
+of each ring node, about a quarter of its load, which needs a new floorplan
+of the core.
 
-Rows not met, and the model and calibration rows that have no bench yet, stand
-in `signoff/pending` with their reasons. The untrimmed edge spread in run A
-was 18 to 32 ps. The phase-noise estimate is dominated by the DAC's own
-current noise (129 pA/rtHz at 1 MHz). Run A took 17.6 minutes on 8 cores and
-108 CPU-minutes in all; each bench's share is printed by
-`tclsh benches/cpu_times.tcl` after a run. Under that load the main run (34 ns)
-took 107 s, more than the 60 s per 25 ns that the plan budgets.
+The drawn core alone (`signoff/ring_core.toml`) is DRC clean and LVS matched
+in run C, starts within @RINGSTART@ ns at every corner on the ring bench,
+and its planted layout fault (two phase outputs of each odd restorer swapped)
+is caught by LVS. The planted circuit fault `no_kick` is caught by
+`kick_pair` in the same run. @CPU@
 
 ## Running it
 
@@ -72,6 +62,12 @@ took 107 s, more than the 60 s per 25 ns that the plan budgets.
 | `make skewed` | The crossed-corner sweep (sf and fs at -20 and 85 C and 1.08 and 1.32 V, ss with bcs and ff with wcs passives, both extreme codes), recorded in `doc/skewed.rst` |
 | `make trim_temperature` | Trim codes of three mismatch samples set at 27 C and kept at -20 and 85 C, recorded in `doc/trim_temperature.rst` |
 | `make plot` | The picture of the drawn core, `doc/ring_core.png`, from the GDS by KLayout's Python (`layout/plot.py`) |
+
+Two command benches are not in `signoff/dco.toml` and run through a
+configuration of one's own that lists them like the `spread` bench:
+`benches/trim_step.tcl` measures the trim bank's step at every code without
+mismatch, and `benches/trim_split.tcl` splits one mismatch sample's edge
+errors into ring, restorer and combiner shares.
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem,
 Magic, Netgen, KLayout, tclsh 8.6 with tcllib, and `signoff`, the sign-off
