@@ -119,8 +119,7 @@ resistor, whose thermal noise sqrt(4kT/R) is 129 pA/rtHz. That was the whole
 with a current-controlled voltage source, which is noiseless, and lists each
 device group's share from ngspice's noise summary. At tt the DAC's unit
 sources then give 12.8 of 14.2 pA/rtHz and the filter resistors 5.7, and the
-estimate comes to -82.7 dBc/Hz (rehearsal run of the whole configuration on
-the extracted core, before the third speed pass).
+estimate comes to -82.7 dBc/Hz (CI run of commit c4f9242, extracted core).
 
 One device per finger is slower than one device with ng
 -------------------------------------------------------

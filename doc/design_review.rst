@@ -180,7 +180,7 @@ case.
        44 ps, 20-bit port), and the spread bench now measures, corrects with
        the nominal step, measures again and corrects with the steps seen on
        the part, inside one ngspice session per sample. Ten samples on the
-       extracted core trim to @SPREADX@ ps.
+       extracted core trim to 0.76 to 1.56 (untrimmed 10.0 to 53.1 ps) ps.
      - ``spread``, ten samples at tt; ``make trim_temperature`` for the
        codes set at 27 C and kept at -20 and 85 C.
    * - FR4
@@ -208,7 +208,8 @@ case.
        corner's supply (four runs instead of up to eight); ``spread`` trims
        inside one session per sample (18 CPU-minutes for ten, was 33); the
        highest code of ``range`` runs shorter, and DAC compliance moved to a
-       DC bench of its own. @FR6@
+       DC bench of its own. The CI run of the release took 24 minutes on 8
+       cores, and its benches add up to 148 minutes of single-threaded runs.
      - CPU time of each bench printed by ``.ci/run``; total in the README.
    * - FR7
      - Phase-noise estimate -68 dBc/Hz, dominated by 129 pA/rtHz of DAC

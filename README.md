@@ -27,30 +27,50 @@ with each restorer beside its stage and dummy stages at the row ends.
 ## Results
 
 Every transistor figure below comes from run C, `.ci/run` on a clean clone of
-commit @COMMIT@ with an empty HOME: `signoff run` on `signoff/ring_core.toml`
+commit c4f9242 with an empty HOME: `signoff run` on `signoff/ring_core.toml`
 and `signoff/dco.toml`. The ring core is extracted from its layout in every
 bench, and the bias, DAC, combiner and buffer are simulated from their
-schematics, so "extracted core" in the table means exactly that. The last
-column names the code or the samples where a row has them.
+schematics, so "extracted core" in the table means exactly that. Codes
+found by the search stand beside their frequencies.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Note |
 |---|---|---|---|---|---|---|
-@TABLE@
+| main_typical, output at (14,60) | 2.438 to 2.442 GHz | 2.4405 |  |  | extracted core |  |
+| power at 2.44 GHz | at most 4 mW | 3.19 |  |  | extracted core |  |
+| main_every_corner, after the search | 2.438 to 2.442 GHz | 2.4395 (14,59) | 2.3070 (15,63) | 2.4397 (10,48) | extracted core |  |
+| range_lowest_code, (0,0) | at most 2.402 GHz | 1.510 | 1.371 | 1.697 | extracted core |  |
+| range_highest_code, (15,63) | at least 2.480 GHz | 2.504 | 2.299 | 2.765 | extracted core |  |
+| medium_step at coarse 8 | 0.5 to 1.8 MHz | 1.090 | 0.984 | 1.198 | extracted core |  |
+| supply_pushing | at most 80 MHz/V | 65.1 | 86.1 | 7.7 | extracted core |  |
+| startup | at most 20 ns | 0.31 | 0.34 | 0.26 | extracted core | ff_hot at -20 C: 0.31 |
+| dac_headroom at 1.08 V | at least 0.25 V | 0.337 | 0.258 | 0.429 | extracted core |  |
+| edge_spread, 10 mismatch samples | at most 5 ps | 0.76 to 1.56 |  |  | extracted core | untrimmed 10.0 to 53.1 ps |
+| phase_noise (stretch, estimate from .noise) | at most -85 dBc/Hz | -82.7 |  |  | extracted core |  |
+| dac_compliance (project) | at least 0.99 | 0.9976 | 0.9985 | 0.9958 | extracted core |  |
+| kick_pair (project) | at least 0.5 | 0.882 | 0.858 | 0.867 | extracted core |  |
+| code_step (project) | at most 3 ns | 0.16 | 1.59 | 0.99 | extracted core |  |
+| restart (project) | at most 20 ns | 0.22 | 0.20 | 0.28 | extracted core |  |
+| powerup_start (project) | at most 20 ns | 0.36 | 0.39 | 0.31 | extracted core |  |
+| bias_settling (project) | at most 40 us | 22.4 | 29.3 | 14.7 | extracted core |  |
+| ring_core startup, core alone on 250 uA | at most 20 ns | 0.27 | 0.30 | 0.22 | extracted core | ring bench, 362.1 MHz at ss_cold |
 
 Rows not met stand in `signoff/pending` with their reasons, and so do the
 model, calibration and flow rows that have no bench yet. The slow corner is
-the open problem of this release: at ss_cold the extracted ring reaches
-@RINGSS@ at the 0.83 V that the DAC headroom allows, so neither 2.44 GHz nor
+the open problem of this release: at ss_cold the highest code gives 2.30 GHz
+with vring at the 0.83 V that the DAC headroom allows (the ring alone reached
+580 MHz on 455 uA in the run the design notes give), so neither 2.44 GHz nor
 2.48 GHz is reachable there. Three attempts and what limits the ring are in
 the design notes and in `signoff/pending`; what is left to cut is the wiring
 of each ring node, about a quarter of its load, which needs a new floorplan
 of the core.
 
 The drawn core alone (`signoff/ring_core.toml`) is DRC clean and LVS matched
-in run C, starts within @RINGSTART@ ns at every corner on the ring bench,
+in run C, starts within 0.3 ns at every corner on the ring bench,
 and its planted layout fault (two phase outputs of each odd restorer swapped)
 is caught by LVS. The planted circuit fault `no_kick` is caught by
-`kick_pair` in the same run. @CPU@
+`kick_pair` in the same run. Run C took 24 minutes on 8 cores, and its
+benches add up to 148 minutes of single-threaded runs (`tclsh benches/cpu_times.tcl`); `.ci/run` now also
+prints the CPU total of the whole run, which run C did not yet print.
 
 ## Running it
 
