@@ -254,3 +254,12 @@ while the combiner was being changed, showed the ring still running and the
 combined node stuck between 0.33 and 0.98 V after a step to (15,63). The cause
 at these two points has not been found yet, and both stand in
 ``signoff/pending``.
+
+Kick fault stopped biting once the core was extracted
+-----------------------------------------------------
+The planted ``no_kick`` fault edited the kick gates in ``spice/ring_core.spice``.
+Once ``ring_core`` became a drawn leaf, every bench simulated its extraction,
+so the patched schematic was never simulated and the fault went uncaught in a
+whole sign-off run of the configuration. The patch now ties the kick gates to
+vss in the layout script as well as in the schematic, and the fault entry
+rebuilds the layout; with it the kicked pair reads 0 against at least 0.5.
