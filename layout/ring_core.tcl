@@ -38,18 +38,18 @@ set gap_pitch 1.0
 set gap_edge  0.4
 
 # Stage pins (x in the drawn stage)
-# Outputs sit in the middle, over the latch, so that the drain bars of each
-# inverter stay within its own half. Complementary nodes swing in
-# opposite directions, so coupling between them counts twice: their pins are
-# 3.5 um apart and their tracks in the ring channel 1 um apart. Stage k's
-# outputs run to stage k+1's inputs one column over; outn - inn must equal
-# outp - inp + 2 gap_pitch (p runs one track further out), which makes every
-# ring wire the same length.
-set pin_outn 5.0
-set pin_outp 8.5
-set pin_inn  6.5
-set pin_inp  12.0
-set pin_kp   10.25
+# Each output spine drops straight onto its restorer input's gate riser, so
+# pin_outn and pin_outp are the restorer's inb and in gate x (draw_restorer
+# sets them). The inputs follow in draw_stage: inp lands on the inp
+# inverter's gates, and outn - inn must equal outp - inp + 2 gap_pitch (p runs
+# one track further out in the ring channel), which makes every ring wire the
+# same length. Complementary nodes swing in opposite directions, so coupling
+# between them counts twice: their tracks in the ring channel are 1 um apart.
+set pin_outn 0
+set pin_outp 0
+set pin_inn  0
+set pin_inp  0
+set pin_kp   0
 
 # Geometry helpers
 proc snap {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
@@ -378,9 +378,11 @@ proc draw_stage {name kind} {
 
     # rows and the gate channel, bottom to top
     set n_y 1.1
-    set mid_y [expr {$n_y + [tallest {inv_n latch_n kick}] + 1.0}]
-    set mid_top [channel mid $mid_y {kp outn {inn inp} outp}]
-    set p_y [expr {$mid_top + 1.05}]
+    # An inverter's output and its own input swing opposite ways, so outn and
+    # inn are kept two tracks apart where they overlap.
+    set mid_y [expr {$n_y + [tallest {inv_n latch_n kick}] + 0.6}]
+    set mid_top [channel mid $mid_y {outn {inp kp} inn outp}]
+    set p_y [expr {$mid_top + 0.65}]
     set h [expr {$p_y + [tallest {inv_p latch_p}] + 1.5}]
     set stage_h $h
 
@@ -407,6 +409,11 @@ proc draw_stage {name kind} {
     set kp [device kp n {*}$size(kick) [expr {[lindex [dict get $m2 bb] 2] + 0.25}] $ny top]
     set nrow [list $kn $m4 $m8 $m6 $m2 $kp]
     check_row $name $nrow
+
+    # input pins: inp right over its gates, inn by the equal-length rule
+    set pin_inp [gate_x $m1]
+    set pin_inn [expr {$pin_inp - ($pin_outp - $pin_outn) - 2 * $::gap_pitch}]
+    set pin_kp [gate_x $kp]
 
     if {$kind eq "dummy"} {
         foreach d [list $m3 $m7 $m5 $m1] {
@@ -479,9 +486,9 @@ proc draw_restorer {name} {
     set w $cell_w
 
     set n_y 1.1
-    set mid_y [expr {$n_y + [tallest {in_n keeper_n first_n out_n}] + 1.0}]
+    set mid_y [expr {$n_y + [tallest {in_n keeper_n first_n out_n}] + 0.6}]
     set mid_top [channel mid $mid_y {in inb yb y x xb}]
-    set p_y [expr {$mid_top + 1.05}]
+    set p_y [expr {$mid_top + 0.65}]
     set h [expr {$p_y + [tallest {supply_p load_p first_p out_p}] + 1.3}]
     set rest_h $h
     set rest_well [expr {$p_y - 0.31}]
@@ -493,14 +500,22 @@ proc draw_restorer {name} {
     set vdd_y [expr {$h - 0.68}]
     rect nwell 0 $rest_well $w $h
 
-    set prow [row p bot $p_y 0.52 0 {ms2 supply_p mp2 load_p ms1 supply_p mp1 load_p mp3 first_p mp5 first_p mp4 out_p mp6 out_p}]
-    lassign $prow ms2 mp2 ms1 mp1 mp3 mp5 mp4 mp6
+    # p row: the second stages of the latch on the left, so that the input
+    # pair (ms2 on inb, ms1 on in) sits under the stage's output spines
+    lassign [row p bot $p_y 0.52 0 {mp3 first_p mp5 first_p}] mp3 mp5
+    set x0 [expr {[lindex [dict get $mp5 bb] 2] + 0.2}]
+    lassign [row p bot $p_y $x0 0 {ms2 supply_p mp2 load_p ms1 supply_p mp1 load_p mp4 out_p mp6 out_p}] ms2 mp2 ms1 mp1 mp4 mp6
+    set ::pin_outn [gate_x $ms2]
+    set ::pin_outp [gate_x $ms1]
+
+    # n row: each device at a fixed offset from its p partner
     set nrow {}
-    foreach {dev kind_size x} {mn2 in_n 0.5 mx2 keeper_n 2.05 mn1 in_n 3.55 mx1 keeper_n 5.1 mn3 first_n 6.7 mn5 first_n 7.95 mn4 out_n 9.41 mn6 out_n 11.35} {
+    foreach {dev kind_size partner shift} {mn3 first_n mp3 0.46 mn5 first_n mp5 0.28 mn2 in_n ms2 -0.02 mx2 keeper_n mp2 0.1 mn1 in_n ms1 0.17 mx1 keeper_n mp1 0.29 mn4 out_n mp4 0.35 mn6 out_n mp6 0.31} {
         lassign [set ::size($kind_size)] dw dl dnf
+        set x [expr {[lindex [dict get [set $partner] bb] 0] + $shift}]
         lappend nrow [device $dev n $dw $dl $dnf $x [expr {$n_y - 0.18}] top [string match mx* $dev]]
     }
-    lassign $nrow mn2 mx2 mn1 mx1 mn3 mn5 mn4 mn6
+    lassign $nrow mn3 mn5 mn2 mx2 mn1 mx1 mn4 mn6
     check_row $name $nrow
 
     # sources
@@ -522,7 +537,8 @@ proc draw_restorer {name} {
     }
 
     # drains: one bar per net in each row, tied on Metal4 at the net's x
-    set spine_x [list xb 1.7 x 4.4 yb 7.3 y 9.1 out $pin_out outb $pin_outb]
+    set spine_x [list xb [lindex [dict get $mx2 strips] 0] x [lindex [dict get $mx1 strips] 0] \
+        yb [lindex [dict get $mp3 strips] 1] y [lindex [dict get $mp5 strips] 1] out $pin_out outb $pin_outb]
     set nbar [expr {$n_y + 0.1}]
     set pbar [expr {$p_y + 0.3}]
     foreach {net ndrains pdrains} [list \
@@ -656,12 +672,13 @@ proc draw_core {} {
     set t $gap_pitch
     set gap [expr {2 * ($s0 + 2 * $t) + 1.0}]
 
+    draw_restorer rc_restorer
     draw_stage rc_stage ring
     draw_stage rc_stage_kick kick
     draw_stage rc_stage_dummy dummy
-    draw_restorer rc_restorer
     set hs $stage_h
     set hr $rest_h
+    puts [format "stage pins (um): outn %.3f outp %.3f inn %.3f inp %.3f kp %.3f" $pin_outn $pin_outp $pin_inn $pin_inp $pin_kp]
     load ring_core
     cell_reset
 
@@ -757,9 +774,13 @@ proc draw_core {} {
     }
 
     # folds: along the channel to a riser whose x makes the length equal, on
-    # whichever side keeps clear of the wires already drawn
+    # whichever side keeps clear of the wires already drawn. The vertical
+    # length is the channel height on any pair of tracks, as long as the path
+    # keeps going one way, so other tracks are tried when the first pair is
+    # taken.
     set length [expr {2 * $s0 + $pin_outn - $pin_inn + $w}]
     set reach [expr {$length - $gap}]
+    set levels [list $near_t $far_t $kick_t $kick_b $far_b $near_b]
     foreach {from to pair out in y_from y_to} [list \
             3 4 p $pin_outp $pin_inp $far_t $far_b \
             3 4 n $pin_outn $pin_inn $near_t $near_b \
@@ -770,16 +791,28 @@ proc draw_core {} {
         set ea [expr {$from < 4 ? $yg1 : $yg0}]
         set eb [expr {$to < 4 ? $yg1 : $yg0}]
         set name [node $from $pair]
-        set done 0
-        foreach side {1 -1} {
-            set xf [expr {($xa + $xb + $side * $reach) / 2.0}]
-            if {$side * ($xf - $xa) < 0 || $side * ($xf - $xb) < 0} continue
-            set points [list [list $xa $ea] [list $xa $y_from] [list $xf $y_from] [list $xf $y_to] [list $xb $y_to] [list $xb $eb]]
-            if {[gap_clear $name $points]} {
-                gap_wire $name $points
-                set done 1
-                break
+        set pairs [list [list $y_from $y_to]]
+        foreach ya $levels {
+            foreach yb $levels {
+                if {($ea - $ya) * ($ya - $yb) >= 0 && ($ya - $yb) * ($yb - $eb) >= 0} {
+                    lappend pairs [list $ya $yb]
+                }
             }
+        }
+        set done 0
+        foreach pair_y $pairs {
+            lassign $pair_y ya yb
+            foreach side {1 -1} {
+                set xf [expr {($xa + $xb + $side * $reach) / 2.0}]
+                if {$side * ($xf - $xa) < 0 || $side * ($xf - $xb) < 0} continue
+                set points [list [list $xa $ea] [list $xa $ya] [list $xf $ya] [list $xf $yb] [list $xb $yb] [list $xb $eb]]
+                if {[gap_clear $name $points]} {
+                    gap_wire $name $points
+                    set done 1
+                    break
+                }
+            }
+            if {$done} break
         }
         if {!$done} {error "ring channel: no room for the fold of $name"}
     }
