@@ -380,17 +380,17 @@ proc draw_stage {name kind} {
     set n_y 1.1
     # An inverter's output and its own input swing opposite ways, so outn and
     # inn are kept two tracks apart where they overlap.
-    set mid_y [expr {$n_y + [tallest {inv_n latch_n kick}] + 0.6}]
+    set mid_y [expr {$n_y + [tallest {inv_n latch_n kick}] + 0.45}]
     set mid_top [channel mid $mid_y {outn {inp kp} inn outp}]
-    set p_y [expr {$mid_top + 0.65}]
-    set h [expr {$p_y + [tallest {inv_p latch_p}] + 1.5}]
+    set p_y [expr {$mid_top + 0.5}]
+    set h [expr {$p_y + [tallest {inv_p latch_p}] + 1.1}]
     set stage_h $h
 
     # rails and well; the vring rail carries the whole ring current
     rail p 0 $w 0 0.6
-    rail n 0 $w [expr {$h - 1.2}] [expr {$h - 0.2}]
+    rail n 0 $w [expr {$h - 0.8}] [expr {$h - 0.2}]
     set vss_y 0.3
-    set vring_y [expr {$h - 0.7}]
+    set vring_y [expr {$h - 0.5}]
     rect nwell 0 [expr {$p_y - 0.31}] $w $h
 
     # p row: inverters at the ends, the latch pair in the middle; each n
@@ -720,7 +720,7 @@ proc draw_core {} {
         rect nwell $x [expr {$yt0 + $rest_well}] [expr {$x + $w}] $ye
     }
     set driver [draw_driver 0 0.68 [expr {$hr - 0.3}] $spot_well]
-    draw_decap [expr {5 * $w}] [expr {$hr - 0.3}] [expr {$yg0 - 0.7}]
+    draw_decap [expr {5 * $w}] [expr {$hr - 0.3}] [expr {$yg0 - 0.5}]
 
     # ring channel: one well over both rows' vring rails. The rails are tied
     # by Metal2 straps in the dummy columns only; a plate under the ring
@@ -728,9 +728,9 @@ proc draw_core {} {
     rect nwell 0 [expr {$yg0 - 1.0}] $xe [expr {$yg1 + 1.0}]
     foreach x [list 3.0 [expr {$xe - 3.0}]] {
         rect metal2 [expr {$x - 0.5}] [expr {$yg0 - 1.2}] [expr {$x + 0.5}] [expr {$yg1 + 1.2}]
-        foreach y [list [expr {$yg0 - 0.7}] [expr {$yg1 + 0.7}]] {
-            foreach dx {-0.25 0.25} dy {-0.25 0.25} {
-                via via1 [expr {$x + $dx}] [expr {$y + $dy}]
+        foreach y [list [expr {$yg0 - 0.5}] [expr {$yg1 + 0.5}]] {
+            foreach dx {-0.25 0.25} {
+                via via1 [expr {$x + $dx}] $y
             }
         }
     }
