@@ -500,7 +500,7 @@ proc draw_restorer {name} {
     set vdd_y [expr {$h - 0.68}]
     rect nwell 0 $rest_well $w $h
 
-    # p row: the second stages of the latch on the left, so that the input
+    # p row: the yb and y inverters on the left, so that the input
     # pair (ms2 on inb, ms1 on in) sits under the stage's output spines
     lassign [row p bot $p_y 0.52 0 {mp3 first_p mp5 first_p}] mp3 mp5
     set x0 [expr {[lindex [dict get $mp5 bb] 2] + 0.2}]
