@@ -244,6 +244,38 @@ other coupled the restorer's inputs to its internal nodes (0.24 to 0.79 fF).
 The coupling to the supplies did not move, because it scales with wire length
 (about 90 um a node), so halving it needs a new floorplan.
 
+Ring nodes carry most of their load inside the stage
+-----------------------------------------------------
+A fourth attempt at the slow corner redrew the core's floorplan with the
+sizes unchanged. The restorer's two output inverters moved to the end of its
+rows, so its input pair sits right under the stage's output spines and each
+spine drops straight onto the restorer's gates, and the gate channels came
+down by 0.8 um. A ring node now carries 76 um of wire instead of 86 um and
+12.0 fF of wiring instead of 13.0 fF, 7.3 fF of it to the supplies. Every ring
+wire is still 12.13 um and every phase wire 42.52 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring bench, extracted core
+     - commit fab841d
+     - commit 8775429
+   * - ss_cold, 455 uA: ring frequency, vring
+     - 580.6 MHz, 0.825 V
+     - 595.1 MHz, 0.824 V
+   * - tt, 250 uA: ring frequency, vring
+     - 406.7 MHz, 0.670 V
+     - 413.9 MHz, 0.668 V
+
+Adding 2 fF to every node moved the ring from 595.1 to 574.8 MHz at ss_cold,
+which puts the effective load at 56.7 fF a node, about 43 fF of it in the
+devices. Inside the kit's device cells each drain contact strip couples to
+its neighbouring source strips (0.35 fF per 2.5 um PMOS finger, 0.55 fF per
+3.85 um NMOS finger), so the inverters alone tie about 2.5 fF of each node to
+the supplies. Reaching 620 MHz needs about 2.5 fF less a node, which no
+floorplan with these fingers gives, so what is left lies in the finger layout
+and the restorer's input load.
+
 Output stops at the highest code at two crossed corners
 -------------------------------------------------------
 The crossed-corner sweep of this release (the record of ``make skewed``)
