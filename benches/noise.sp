@@ -2,7 +2,7 @@
 * DAC current and a frequency-to-current gain from one transient run
 .include stimulus.sp
 .include dut.sp
-.param coarse_code=14 medium_code=60 vring_hold=0.74
+.param coarse_code=14 medium_code=53 vring_hold=0.74
 
 * Bias and DAC at the code into vring held at its running value. A
 * current-controlled source turns the DAC current into the noise output; a

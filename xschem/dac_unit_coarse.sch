@@ -12,7 +12,7 @@ C {ipin.sym} -200 -310 0 0 {name=p4 lab=to_ring_b}
 C {ipin.sym} -200 -280 0 0 {name=p5 lab=to_dump_b}
 C {iopin.sym} -200 -250 0 0 {name=p6 lab=vring}
 C {iopin.sym} -200 -220 0 0 {name=p7 lab=dump}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -350 0 0 {name=MP1 l=1u w=0.5u ng=1 m=56 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -350 0 0 {name=MP1 l=1.4u w=0.7u ng=1 m=56 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -380 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 -350 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 120 -320 0 0 {name=l3 lab=cascode_source}

@@ -12,12 +12,12 @@ C {ipin.sym} -200 -310 0 0 {name=p4 lab=to_ring_b}
 C {ipin.sym} -200 -280 0 0 {name=p5 lab=to_dump_b}
 C {iopin.sym} -200 -250 0 0 {name=p6 lab=vring}
 C {iopin.sym} -200 -220 0 0 {name=p7 lab=dump}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -350 0 0 {name=MP1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -350 0 0 {name=MP1 l=1.4u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -380 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 -350 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 120 -320 0 0 {name=l3 lab=cascode_source}
 C {lab_pin.sym} 120 -350 0 0 {name=l4 lab=vdd}
-T {source: 0.5u/1u gives 0.25 uA at Vov 80 mV at every corner, the unit of the whole DAC} 160 -360 0 0 0.2 0.2 {}
+T {source: 0.7u/1.4u gives 0.25 uA at Vov 80 mV at every corner, the unit of the whole DAC. Twice the area of 0.5u/1u at the same W/L halves the flicker noise power. Larger still would put more gate-drain charge on vbp at a code step than its noise saving is worth} 160 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=MP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -280 0 0 {name=l5 lab=cascode_source}
 C {lab_pin.sym} 80 -250 0 0 {name=l6 lab=vbc}

@@ -44,8 +44,8 @@ C {lab_pin.sym} 720 -80 0 0 {name=l21 lab=vbc_mid}
 C {lab_pin.sym} 680 -50 0 0 {name=l22 lab=iref}
 C {lab_pin.sym} 720 -20 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 720 -50 0 0 {name=l24 lab=vss}
-T {vbp replica: 80 DAC source and cascode units, 0.25 uA a unit} 400 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -450 0 0 {name=MP1 l=1u w=0.5u ng=1 m=80 model=sg13_lv_pmos spiceprefix=X}
+T {vbp replica: 80 DAC source and cascode units, 0.25 uA a unit, sized exactly like the DAC units} 400 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -450 0 0 {name=MP1 l=1.4u w=0.7u ng=1 m=80 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -480 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 380 -450 0 0 {name=l26 lab=vbp_unfiltered}
 C {lab_pin.sym} 420 -420 0 0 {name=l27 lab=replica_mid}
@@ -61,16 +61,16 @@ C {lab_pin.sym} 720 -480 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 680 -450 0 0 {name=l34 lab=vbc_unfiltered}
 C {lab_pin.sym} 720 -420 0 0 {name=l35 lab=vbc_unfiltered}
 C {lab_pin.sym} 720 -450 0 0 {name=l36 lab=vdd}
-T {vbp filter: 0.9 MOhm rhigh (3 segments of 100u) into about 30 pF with the DAC gates, pole near 5 kHz. A larger R made the gate-leakage drop and the bias settling time grow with it} 1000 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 -450 0 0 {name=R1 w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=2 m=1}
+T {vbp filter: 0.24 MOhm rhigh (one 75u segment) into about 90 pF with the DAC gates, pole near 7 kHz. The count error that a code step leaves in a calibration window grows with R and not with C, so R is low and C high} 1000 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 -450 0 0 {name=R1 w=0.5e-6 l=75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -480 0 0 {name=l37 lab=vbp_unfiltered}
 C {lab_pin.sym} 1000 -420 0 0 {name=l38 lab=vbp}
-C {sg13g2_pr/rhigh.sym} 1300 -450 0 0 {name=R2 w=0.5e-6 l=10e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {vbc only about 30 kOhm: a code step kicks vbc through the cascodes' gate-drain capacitance, and the cascode passes gate noise to the output divided by the gain of its source, so vbc is made to recover within a few us instead of 27 us} 1340 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1300 -450 0 0 {name=R2 w=0.5e-6 l=1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {vbc only about 3.5 kOhm: a code step kicks vbc through the cascodes' gate-drain capacitance, and the count error grows with the resistance behind vbc. The cascode passes gate noise to the output divided by the gain of its source, so the diode's own noise costs little} 1340 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 -480 0 0 {name=l39 lab=vbc_unfiltered}
 C {lab_pin.sym} 1300 -420 0 0 {name=l40 lab=vbc}
-T {gate caps go to vdd: with source, drain and bulk on vdd the cap holds the DAC Vsg rather than the gate-to-ground voltage, so a vdd step carries vbp and vbc with it and the DAC current holds. Short 1u fingers keep the channel resistance, and with it the induced gate noise, low} 1000 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MC1 l=1u w=10u ng=1 m=180 model=sg13_lv_pmos spiceprefix=X}
+T {gate caps go to vdd: with source, drain and bulk on vdd the cap holds the DAC Vsg rather than the gate-to-ground voltage, so a vdd step carries vbp and vbc with it and the DAC current holds. Short 1u fingers keep the channel resistance, and with it the induced gate noise, low. MC1 has 804 fingers because its gate leakage through R1 sets vbp (2.7 mV at tt), and with it the DAC current, which this count keeps where the 0.9 MOhm filter had it} 1000 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MC1 l=1u w=10u ng=1 m=804 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 980 -200 0 0 {name=l42 lab=vbp}
 C {lab_pin.sym} 1020 -170 0 0 {name=l43 lab=vdd}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1320 -230 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1280 -200 0 0 {name=l46 lab=vbc}
 C {lab_pin.sym} 1320 -170 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1320 -200 0 0 {name=l48 lab=vdd}
-T {vbp copy cascode: the copy's drain follows vdd, and this holds the copy at a fixed drain voltage, so the DAC current moves 1.3 %/V with vdd at tt (6.3 %/V without)} 1600 -560 0 0 0.2 0.2 {}
+T {vbp copy cascode: the copy's drain follows vdd, and this holds the copy at a fixed drain voltage, so the DAC current moves 0.9 %/V with vdd at tt (6.3 %/V without)} 1600 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -450 0 0 {name=MN7 l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {wide, so its source sits 0.45 V above vss at ss_cold and it stays saturated down to vbp at 1.08 V} 1640 -470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -480 0 0 {name=l49 lab=vbp_unfiltered}
