@@ -45,9 +45,16 @@ set groups {
 }
 set power [dict create]
 set sum 0.0
+set source_parts [dict create]
 foreach name [dict get $devices names] {
     if {![regexp {^onoise_(.+)$} $name -> device] || $device eq "spectrum"} continue
-    if {[regexp {_([a-z0-9]+)$} $device -> suffix] && $suffix in $parts} continue
+    if {[regexp {^(.*)_([a-z0-9]+)$} $device -> whole suffix] && $suffix in $parts} {
+        if {[regexp [dict get $groups unit_sources] $whole]} {
+            set density [meas::value_at $frequency [meas::vector $devices $name] $offset]
+            dict set source_parts $suffix [expr {([dict exists $source_parts $suffix] ? [dict get $source_parts $suffix] : 0.0) + $density * $density}]
+        }
+        continue
+    }
     set density [meas::value_at $frequency [meas::vector $devices $name] $offset]
     set found ""
     foreach {group pattern} $groups {
@@ -70,6 +77,23 @@ foreach {group pattern} $groups {
     set share [expr {[dict exists $power $group] ? sqrt([dict get $power $group]) : 0.0}]
     puts [format "noise_%s_pa = %.3f" $group [expr {$share * 1e12}]]
 }
+# The unit sources by kind of noise: channel thermal (idid), induced gate
+# noise (igig) and gate current (igs, igd). Flicker is among the parts named
+# twice, so it is what the others leave of the sources' share.
+set sources [expr {[dict exists $power unit_sources] ? [dict get $power unit_sources] : 0.0}]
+set named 0.0
+foreach {kind suffixes} {thermal idid induced_gate igig gate_current {igs igd}} {
+    set kind_power 0.0
+    foreach suffix $suffixes {
+        if {[dict exists $source_parts $suffix]} {
+            set kind_power [expr {$kind_power + [dict get $source_parts $suffix]}]
+        }
+    }
+    set named [expr {$named + $kind_power}]
+    puts [format "noise_unit_sources_%s_pa = %.3f" $kind [expr {sqrt($kind_power) * 1e12}]]
+}
+puts [format "noise_unit_sources_flicker_pa = %.3f" [expr {sqrt(max(0.0, $sources - $named)) * 1e12}]]
+
 set dac [expr {sqrt([tcl::mathop::+ 0.0 {*}[lmap group {unit_sources cascodes switches bit_gates} {
     expr {[dict exists $power $group] ? [dict get $power $group] : 0.0}
 }]])}]
