@@ -187,6 +187,54 @@ is now about 30 kOhm, which leaves -0.25 and -1.24 counts. The 27 us filter
 now acts on vbp alone. The DAC current noise at 1 MHz moved from 13.64 to
 13.73 pA/rtHz.
 
+Code step kicked the bias lines, second pass
+--------------------------------------------
+``benches/dac_step.sp`` (row ``code_step_count``) switches coarse bit 3 on,
+from (0,0) to (8,0), on the bias and DAC alone. vring is held at the whole
+DCO's running value at each code (0.741 and 0.785 V at ss_cold) and ramps
+between them over 3 ns, and the output frequency is taken as proportional to
+the DAC current. With the 30 kOhm vbc resistor of the first pass the first
+calibration window lost 0.60, 1.58 and 0.34 counts at tt, ss_cold and ff_hot
+(single runs on the schematic bias and DAC). Held at one vring value, ss_cold
+lost 0.95 counts, so vring's own step, which moves every ring-side cascode
+drain, carries about 40% of the kick.
+
+The kick reaches the current along two paths. The cascodes' gate-drain
+capacitance puts charge on vbc. The cascode sources follow vbc while it is
+kicked, and move for good by about 1/75 of their drain step because of the
+cascodes' finite gain, and the sources' gate-drain capacitance passes that on
+to vbp. The count error that a charge leaves over a window much longer than
+the filter is the charge times the DC resistance behind the node, whatever
+the capacitance, so the 0.9 MOhm vbp filter held most of it (38 ppm still at
+the end of the window at ss_cold). In the bench, dumping into an ideal source
+at vring left 1.25 counts at ss_cold, and shorting the vbc resistor left 1.29.
+
+The vbp filter is now 0.24 MOhm into about 92 pF (MC1 at 804 fingers, pole
+near 7 kHz), the vbc resistor about 3.5 kOhm, and the unit sources and their
+replica 0.7/1.4 um. Gate leakage through R1 sets vbp (2.7 mV at tt) and with
+it the DAC current, so MC1's count keeps the DAC current at tt within 1 ppm.
+It moves by -0.06% at ss_cold and -0.002% at ff_hot. The window now loses
+0.23, 0.54 and 0.18 counts, of which 0.13 to 0.16 is the switching edge
+itself. The bias settles in 21, 28 and 14 us, compliance and headroom hold,
+and the DAC current moves 0.9, 2.1 and 0.8 %/V with vdd at a fixed vring
+(single-bench runs on branch commits 9581f0f and e42bc3f, core of commit
+fab841d).
+
+The same kick acts at the benches' own start, where vring rises from the
+0.6 V of the DC point. Over 22 to 36 ns the DAC current was 0.64% below its
+settled value and is now 0.39% below, so the 36 ns runs read about 5 MHz
+higher at the same code and the main code moved down. At (15,63) at ss_cold
+the frequency falls with vdd, because the ring's own slope dominates there,
+and the smaller DAC slope now offsets less of it: supply_pushing read 163.8
+against 86.1 MHz/V there, while at (12,32) it went from 73.3 to 29.8 MHz/V.
+
+The unit sources' 12.8 pA/rtHz at 1 MHz were 10.6 channel thermal, 5.5
+flicker and 4.6 induced gate noise. Twice the source area halves the flicker
+power, and with the lower filter resistance the total went from 14.24 to
+13.15 pA/rtHz at (14,60). Four times the area gave 12.5 pA but 0.74 counts at
+ss_cold. The thermal part alone limits the estimate to about -85.0 dBc/Hz at
+this overdrive.
+
 Data phases straight onto the branches
 --------------------------------------
 To shorten the data paths each restored data phase drove its branch directly,
