@@ -1,8 +1,9 @@
 * noise: phase noise at 1 MHz from 2.44 GHz, an estimate from .noise of the
-* DAC current and a frequency-to-current gain from one transient run
+* DAC current and a frequency-to-current gain from two transient runs
 .include stimulus.sp
 .include dut.sp
-.param coarse_code=14 medium_code=13 vring_hold=0.74
+.param coarse_code=14 medium_main=14 gain_shift=0 medium_code={medium_main-gain_shift}
+.param vring_hold=0.74
 
 * Bias and DAC at the code into vring held at its running value. A
 * current-controlled source turns the DAC current into the noise output; a
@@ -15,29 +16,40 @@ xdac_noise vdd 0 vbp_noise vbc_noise vdd c0_drive c1_drive c2_drive c3_drive
 vhold hold 0 {vring_hold}
 hsense sense 0 vhold 1
 
-* eight medium steps down, for the gain: another DAC at that code, and the
-* whole DCO stepping to it at 30 ns
+* eight medium steps down, for the gain: another DAC at that code, and a
+* second run of the whole DCO started there. Reading the frequency after a
+* step inside one run caught vring and the bias still moving, which
+* overstated the gain by about a quarter.
 xbias_step vdd 0 iref_step vbp_step vbc_step dco_bias
 xref_step vdd iref_step bench_reference
 xdac_step vdd 0 vbp_step vbc_step vdd c0_drive c1_drive c2_drive c3_drive
 + m0_step m1_step m2_step m3_step m4_step m5_step ring_step dco_dac
-vm0_step m0_step 0 {vdd*bit(medium_code-8, 1)}
-vm1_step m1_step 0 {vdd*bit(medium_code-8, 2)}
-vm2_step m2_step 0 {vdd*bit(medium_code-8, 4)}
-vm3_step m3_step 0 {vdd*bit(medium_code-8, 8)}
-vm4_step m4_step 0 {vdd*bit(medium_code-8, 16)}
-vm5_step m5_step 0 {vdd*bit(medium_code-8, 32)}
+vm0_step m0_step 0 {vdd*bit(medium_main-8, 1)}
+vm1_step m1_step 0 {vdd*bit(medium_main-8, 2)}
+vm2_step m2_step 0 {vdd*bit(medium_main-8, 4)}
+vm3_step m3_step 0 {vdd*bit(medium_main-8, 8)}
+vm4_step m4_step 0 {vdd*bit(medium_main-8, 16)}
+vm5_step m5_step 0 {vdd*bit(medium_main-8, 32)}
 vring_step ring_step 0 {vring_hold}
-.param coarse_code1={coarse_code} medium_code1={medium_code-8} t_code1=30n
 
 vnoise_in noise_in 0 dc 0 ac 1
 
-.tran 5p 42n
+.tran 5p 36n
 .control
 run
-write noise_run.raw v(rf_out) v(xdut.vring) i(vhold) i(vring_step)
+write noise_run.raw v(rf_out) v(xdut.vring)
+* the noise copies held at the running vring
+meas tran vring_run avg v(xdut.vring) from=22n to=36n
+alterparam vring_hold = $&vring_run
+reset
+op
+write noise_dc.raw i(vhold) i(vring_step)
 * one summary point, so every device's share is written too
 noise v(sense) vnoise_in lin 3 0.99meg 1.01meg 1
 setplot noise1
 write noise_devices.raw all
+alterparam gain_shift = 8
+reset
+tran 5p 36n
+write noise_gain.raw v(rf_out)
 .endc

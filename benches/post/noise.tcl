@@ -4,22 +4,24 @@ source [file join [file dirname [info script]] common.tcl]
 set offset 1e6
 set boltzmann 1.380649e-23
 
-# frequency-to-current gain from the eight-step code change at 30 ns
+# frequency-to-current gain from the runs at the main code and eight medium
+# steps below it, each read over 22 to 36 ns
 set raw [run_raw noise_run]
 set time [meas::vector $raw time]
-set rf [meas::vector $raw rf_out]
 set level [expr {$env(SIGNOFF_VDD) / 2.0}]
-set before [meas::crossings $time $rf $level -rise -after 22e-9]
-set before [lmap edge $before {if {$edge < 30e-9} {set edge} else continue}]
-set after [meas::crossings $time $rf $level -rise -after 34e-9]
-if {[llength $before] < 16 || [llength $after] < 16} {
-    error "too few rf_out edges before or after the code step"
+proc run_frequency {raw level} {
+    set edges [meas::crossings [meas::vector $raw time] [meas::vector $raw rf_out] $level -rise -after 22e-9]
+    if {[llength $edges] < 16} {
+        error "too few rf_out edges after 22 ns"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
-set f_before [expr {([llength $before] - 1) / ([lindex $before end] - [lindex $before 0])}]
-set f_after [expr {([llength $after] - 1) / ([lindex $after end] - [lindex $after 0])}]
-# the DAC copies at the DC point, before their shared code lines step
-set current [lindex [meas::vector $raw i(vhold)] 0]
-set current_step [lindex [meas::vector $raw i(vring_step)] 0]
+set f_before [run_frequency $raw $level]
+set f_after [run_frequency [run_raw noise_gain] $level]
+# the DAC copies at the DC point, held at the running vring
+set dc [run_raw noise_dc]
+set current [lindex [meas::vector $dc i(vhold)] 0]
+set current_step [lindex [meas::vector $dc i(vring_step)] 0]
 set gain [expr {($f_after - $f_before) / ($current_step - $current)}]
 puts [format "kdco_mhz_per_ua = %.4f" [expr {$gain / 1e12}]]
 
@@ -114,8 +116,7 @@ proc level_dbc {noise} {
 # overdrive (vring - 0.35 V) over a noise factor of 1, and f0 the output
 # frequency, since the 4x combiner multiplies the ring's phase.
 set temperature [expr {$env(SIGNOFF_TEMP) + 273.15}]
-set ring [meas::average $time [meas::vector $raw v(xdut.vring)] 22e-9 30e-9]
-# vring of the running DCO, which the deck's vring_hold must match
+set ring [meas::average $time [meas::vector $raw v(xdut.vring)] 22e-9 36e-9]
 puts [format "vring_run_v = %.4f" $ring]
 set power [expr {$current * $ring}]
 set characteristic [expr {$ring - 0.35}]
