@@ -1,52 +1,84 @@
-# trim_step: the trim bank's delay at every code, on the whole DCO without
-# mismatch, in one ngspice run. The four paths take four codes at a time,
-# so eight settings cover codes 0 to 31.
+# trim_step: every path's delay at every trim code, on the whole DCO without mismatch
 source [file join [file dirname [info script]] trim_edges.tcl]
 
 set vdd $env(SIGNOFF_VDD)
 set folder $env(SIGNOFF_DIR)
 set t_enable 6e-9
+set paths {0 1 2 3}
 
+# 32 settings of three to six ns each run past the shared deck's 100 ns
 set deck [file join $folder trim_step.sp]
 trim::write_deck $deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-    [dict merge [trim::main_code] [dict create t_enable $t_enable]]
+    [dict merge [trim::main_code] [dict create t_enable $t_enable \
+        trim_code0 0 trim_code4 0 trim_code8 0 trim_code12 0]]
+set channel [open $deck]
+set text [read $channel]
+close $channel
+regsub {\.tran 5p 100n} $text {.tran 5p 400n} text
+set channel [open $deck w]
+puts -nonewline $channel $text
+close $channel
+
 cd $folder
 session::open_deck $deck [file join $folder trim_step.log]
 set trim::raw_file [file join $folder trim_step.raw]
 set trim::vdd $vdd
 
-# every path at mid code first, which also shows the paths' own offsets
-lassign [trim::settle $t_enable mid 10e-9] offsets
-puts "mid_delays_ps = [trim::ps $offsets]"
-
-for {set setting 0} {$setting < 8} {incr setting} {
-    set codes [lmap k {0 1 2 3} {expr {4 * $setting + $k}}]
-    trim::set_codes $codes $vdd
-    lassign [trim::settle $session::time setting$setting 3.5e-9] delays
-    foreach code $codes delay $delays offset $offsets {
-        set delay_at($code) [expr {$delay - $offset}]
+# code sweep, the same code on every path
+# A sweep that spreads its codes over the four paths reads their small
+# differences in step as steps of the bank, so each path takes every code.
+# Code 0 settles from the start, and mid code is measured again at the end
+# to show any drift.
+set wait 10e-9
+set after $t_enable
+for {set code 0} {$code < 32} {incr code} {
+    if {$code > 0} {
+        trim::set_codes [lrepeat 4 $code] $vdd
     }
+    lassign [trim::settle $after code$code $wait] delays
+    foreach path $paths delay $delays {
+        set delay_at($path,$code) $delay
+    }
+    set wait 2.5e-9
+    set after $session::time
 }
+trim::set_codes [lrepeat 4 $trim::mid_code] $vdd
+lassign [trim::settle $session::time again 2.5e-9] again
+set drift [tcl::mathfunc::max {*}[lmap path $paths value $again {
+    expr {abs($value - $delay_at($path,$trim::mid_code))}
+}]]
+puts [format "mid_drift_ps = %.4f" [expr {$drift * 1e12}]]
 session::close_deck
 
-# step from the end points, then each code against that straight line
-set step [expr {($delay_at(31) - $delay_at(0)) / 31.0}]
+# end-point step, single steps and INL of each path
+set largest 0.0
+set smallest Inf
 set worst_inl 0.0
 set worst_dnl 0.0
-for {set code 0} {$code < 32} {incr code} {
-    set inl [expr {($delay_at($code) - $delay_at(0)) / $step - $code}]
-    set worst_inl [expr {max($worst_inl, abs($inl))}]
-    if {$code > 0} {
-        set dnl [expr {($delay_at($code) - $delay_at([expr {$code - 1}])) / $step - 1}]
-        set worst_dnl [expr {max($worst_dnl, abs($dnl))}]
-    } else {
-        set dnl 0.0
+set ranges {}
+foreach path $paths {
+    set step [expr {($delay_at($path,31) - $delay_at($path,0)) / 31.0}]
+    lappend ranges [expr {$delay_at($path,31) - $delay_at($path,0)}]
+    set path_largest 0.0
+    for {set code 0} {$code < 32} {incr code} {
+        set inl [expr {($delay_at($path,$code) - $delay_at($path,0)) / $step - $code}]
+        set worst_inl [expr {max($worst_inl, abs($inl))}]
+        if {$code == 0} {
+            continue
+        }
+        set single [expr {$delay_at($path,$code) - $delay_at($path,[expr {$code - 1}])}]
+        puts [format "path%d_step%02d_ps = %.4f" $path $code [expr {$single * 1e12}]]
+        set worst_dnl [expr {max($worst_dnl, abs($single / $step - 1))}]
+        set path_largest [expr {max($path_largest, $single)}]
+        set smallest [expr {min($smallest, $single)}]
     }
-    puts [format "code%02d_delay_ps = %.4f" $code [expr {$delay_at($code) * 1e12}]]
-    puts [format "code%02d_inl_lsb = %.3f" $code $inl]
-    puts [format "code%02d_dnl_lsb = %.3f" $code $dnl]
+    set largest [expr {max($largest, $path_largest)}]
+    puts [format "path%d_step_ps = %.4f" $path [expr {$step * 1e12}]]
+    puts [format "path%d_largest_step_ps = %.4f" $path [expr {$path_largest * 1e12}]]
 }
-puts [format "step_ps = %.4f" [expr {$step * 1e12}]]
-puts [format "range_ps = %.3f" [expr {($delay_at(31) - $delay_at(0)) * 1e12}]]
+puts [format "step_ps = %.4f" [expr {[tcl::mathop::+ {*}$ranges] / 4.0 / 31.0 * 1e12}]]
+puts [format "largest_step_ps = %.4f" [expr {$largest * 1e12}]]
+puts [format "smallest_step_ps = %.4f" [expr {$smallest * 1e12}]]
+puts [format "range_ps = %.3f" [expr {[tcl::mathfunc::min {*}$ranges] * 1e12}]]
 puts [format "inl_lsb = %.3f" $worst_inl]
 puts [format "dnl_lsb = %.3f" $worst_dnl]

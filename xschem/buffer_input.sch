@@ -4,20 +4,25 @@ K {}
 V {}
 S {}
 E {}
-T {first rf_buffer stage} -400 -420 0 0 0.3 0.3 {}
-C {iopin.sym} -340 -360 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -340 -330 0 0 {name=p2 lab=vss}
-C {ipin.sym} -340 -300 0 0 {name=p3 lab=in}
-C {opin.sym} -240 -270 0 0 {name=p4 lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -70 0 1 {name=l1 sig_type=std_logic lab=out}
-C {lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 -130 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -100 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {taper about 3 into buffer_output} 70 -125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l5 sig_type=std_logic lab=out}
-C {lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 130 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {about 10 fF on comb} 70 75 0 0 0.2 0.2 {}
+T {first rf_buffer stage} -400 -300 0 0 0.3 0.3 {}
+C {iopin.sym} -340 -220 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -340 -200 0 0 {name=p2 lab=vss}
+C {ipin.sym} -340 -180 0 0 {name=p3 lab=in}
+C {opin.sym} -300 -160 0 0 {name=p4 lab=out}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M1a l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {taper about 3 into buffer_output, two 3 um fingers} 240 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -150 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -120 0 0 {name=l2 lab=in}
+C {lab_pin.sym} 20 -90 0 0 {name=l3 lab=out}
+C {lab_pin.sym} 20 -120 0 0 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -120 0 0 {name=M1b l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -150 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 180 -120 0 0 {name=l6 lab=in}
+C {lab_pin.sym} 220 -90 0 0 {name=l7 lab=out}
+C {lab_pin.sym} 220 -120 0 0 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 10 fF on comb} 40 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 10 0 0 {name=l9 lab=out}
+C {lab_pin.sym} -20 40 0 0 {name=l10 lab=in}
+C {lab_pin.sym} 20 70 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 20 40 0 0 {name=l12 lab=vss}
