@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {data inverter: the data phase inverted for its branch} -400 -300 0 0 0.3 0.3 {}
-T {The branch gates add the second gate of the data path, so the data edge still passes two gates, as the window does.} -400 -270 0 0 0.2 0.2 {}
+T {The nand in each branch is the second gate of the data path.} -400 -270 0 0 0.2 0.2 {}
 C {iopin.sym} -340 -220 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -340 -200 0 0 {name=p2 lab=vss}
 C {ipin.sym} -340 -180 0 0 {name=p3 lab=in}

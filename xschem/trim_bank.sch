@@ -28,7 +28,7 @@ C {lab_pin.sym} -20 -280 0 0 {name=l6 lab=trim0}
 C {lab_pin.sym} 20 -250 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -280 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MC0_0 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {unit: 1.42 ps a step behind the restorer output stage, so the 31 steps span 44 ps} 40 -140 0 0 0.2 0.2 {}
+T {unit: 1.34 ps a step behind the restorer output stage, so the 31 steps span 41 ps and no single step passes 1.5 ps} 40 -140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -150 0 0 {name=l9 lab=sd0}
 C {lab_pin.sym} -20 -120 0 0 {name=l10 lab=phase}
 C {lab_pin.sym} 20 -90 0 0 {name=l11 lab=sd0}
