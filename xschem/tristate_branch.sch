@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {branch: one pull-up and one pull-down device on the shared node, each behind its own gate} -400 -300 0 0 0.3 0.3 {}
-T {Each side of the branch is a single device, so the node carries four drains a side instead of two stacks. The nand opens the pull-up on the data edge while the closing window is still high, and the nor opens the pull-down when the opening window falls. Every finger is its own instance.} -400 -270 0 0 0.2 0.2 {}
+T {Each side of the branch is a single device with no series device, so the node swings twice as fast for the drain load it carries. The nand opens the pull-up on the data edge while the closing window is still high, and the nor opens the pull-down when the opening window falls. Every finger is its own instance.} -400 -270 0 0 0.2 0.2 {}
 C {iopin.sym} -340 -220 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -340 -200 0 0 {name=p2 lab=vss}
 C {ipin.sym} -340 -180 0 0 {name=p3 lab=data_b}
@@ -13,7 +13,7 @@ C {ipin.sym} -340 -160 0 0 {name=p4 lab=close}
 C {ipin.sym} -340 -140 0 0 {name=p5 lab=open}
 C {opin.sym} -300 -120 0 0 {name=p6 lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=Mu1a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {nand pull-up, small: it only closes the pull-up after the hand-over} 240 -140 0 0 0.2 0.2 {}
+T {nand pull-up, 1 um: turns the node pull-up off at the hand-over, ahead of the next branch nor} 240 -140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -150 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -120 0 0 {name=l2 lab=data_b}
 C {lab_pin.sym} 20 -90 0 0 {name=l3 lab=up}
