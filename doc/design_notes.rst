@@ -324,6 +324,53 @@ the supplies. Reaching 620 MHz needs about 2.5 fF less a node, which no
 floorplan with these fingers gives, so what is left lies in the finger layout
 and the restorer's input load.
 
+Combiner stuck at the top of the band
+-------------------------------------
+The restorers' rising edges lag their falling edges by a roughly fixed time,
+so at 645 MHz at ss_cold the restored phases are high for only 2.5 to 3 phase
+steps. The first window gate opened window j on the fall of ph(4j+6) only
+while ph(4j+10) was high, which needs more than four steps of high time.
+Below that, the window opened on the slow rising edge of ph(4j+10), and the
+data phase, whose delay took 2.1 steps to rise, came late as well. On a ring
+bench with the real combiner, buffer and PA loads (extracted core, ss_cold,
+520 uA, 644.8 MHz), en0 opened 2.8 steps after ph6 fell and data0 fell 0.45
+steps later. The node stayed between 0.64 and 1.14 V and rf_out did not
+switch. The same decode limited the swing at lower frequency. The pull-up
+closed one gate after the late phase fell, while the next pull-down opened
+three gates after it, so the node was driven high for about 1.4 steps,
+floated, and peaked at 0.92 V (whole DCO, ss with bcs passives, 2.31 GHz).
+Once the redrawn core ran faster, rf_out stopped at (15,63) at ss_cold in the
+range bench as well.
+
+Window k is now the NOR of ph(k-1) and ph(k) followed by an inverter. It is
+high from the rise of ph(k-1) to two gates after the fall of ph(k), which
+needs about one step of high time. Its fall closes the pull-up of one branch
+and opens the pull-down of the next, so branches neither fight nor leave the
+node floating. Each branch drives the node through one pull-up and one
+pull-down device, each behind a NAND or NOR of the inverted data phase and the
+windows. The data edge passes two gates and the hand-over three, so the node
+stays high slightly longer than low, which suits the slower pull-up. On the
+same bench the node now swings from -0.01 to 1.10 V and rf_out from -0.05 to
+1.14 V at 2.58 GHz with 51% duty. Above about 2.6 GHz at ss_cold the restored
+data phases no longer reach the rail, which is a limit of the restorers. At tt
+the DCO draws 2.93 mW instead of 3.19 mW (main bench at (14,60) on branch
+commit 181bc2d, core of commit fab841d).
+
+Trim steps over 1.5 ps
+----------------------
+The trim_step bench used to spread each setting's four codes over the four
+paths, so its single steps mixed paths whose own steps differ by a few
+percent, and it read steps from 0.62 to 2.32 ps. The bench now sweeps every
+code on every path. On the first combiner each path's step fell from about
+1.7 ps at low codes to 1.4 ps (largest 1.92 ps), because the pull-up window
+closed soon after the data edge and a later edge left the node less time to
+rise. With the node edge now set by the data edge alone, the output moves
+41.6 ps for a 31.8 ps shift of the data phase, and the unchanged bank gives
+1.27 to 1.47 ps a step (mean 1.34 ps), 41.4 ps of range, 0.29 LSB INL and
+0.10 LSB DNL (trim_step at tt, no mismatch, extracted core, branch commit
+181bc2d). Ten mismatch samples trim to 0.45 to 1.33 ps (spread bench at tt on
+the same state).
+
 Output stops at the highest code at two crossed corners
 -------------------------------------------------------
 The crossed-corner sweep of this release (the record of ``make skewed``)
