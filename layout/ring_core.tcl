@@ -530,7 +530,9 @@ proc draw_restorer {name} {
     foreach {a b} [list $ms2 $mp2 $ms1 $mp1] {
         set xa [lindex [dict get $a strips] 1]
         set xb [lindex [dict get $b strips] 0]
-        set y [dict get $a sy1]
+        # A supply PMOS narrower than its load would bring the bridge within
+        # M1.b of its own gate pad, so the bridge sits at the taller contacts.
+        set y [expr {max([dict get $a sy1], [dict get $b sy1])}]
         rect metal1 [expr {$xa - 0.13}] [expr {$y - 0.2}] [expr {$xa + 0.13}] [expr {$y + 0.4}]
         rect metal1 [expr {$xb - 0.13}] [expr {$y - 0.2}] [expr {$xb + 0.13}] [expr {$y + 0.4}]
         rect metal1 [expr {$xa - 0.13}] [expr {$y + 0.14}] [expr {$xb + 0.13}] [expr {$y + 0.4}]
