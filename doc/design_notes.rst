@@ -371,6 +371,35 @@ rise. With the node edge now set by the data edge alone, the output moves
 181bc2d). Ten mismatch samples trim to 0.45 to 1.33 ps (spread bench at tt on
 the same state).
 
+Restorer edge error carried by its input NMOS
+---------------------------------------------
+The untrimmed error of the data phases comes from the restorers' input NMOS,
+MN1 and MN2. On the extracted ring core alone (400 uA, tt, ten mismatch
+samples) the restorer's falling edge comes 306 ps after its ring pair
+crosses, and the four data phases scatter by 9.2 ps about their own mean, as
+on the whole DCO. With mismatch in one device group at a time (schematic, six
+samples, the kit's per-instance mismatch switch) the input pair alone gives
+6.7 ps per phase, the supply PMOS 0.3 ps and the loads 0.2 ps. A 20 mV
+threshold step on one device (schematic, tt) moves the edge by 0.85 ps/mV on
+MN2 and by at most 0.16 ps/mV on any other device, MN3 included.
+
+The cause is the low swing. xb starts to fall only once inb has come within
+about 0.1 V of vring, so MN2 discharges it at about 0.2 V of overdrive for
+some 100 ps, and a threshold shift changes that current for the whole
+discharge. Resizing the first inverter, the keepers or the loads moved the
+error by no more than 8%. A larger input pair helps, but the ring node cannot
+carry it. Two fingers of 1.13 um bring the schematic figure from 7.3 to
+5.2 ps and slow the ring by 2.4% at ss_cold. Paying for a 2 x 0.9 um pair
+with a 0.2 um supply PMOS kept the ring at 597.5 MHz and cut the extracted
+error to 7.6 ps, but the restorer's rising edge came about 145 ps later at
+ss_cold, and on the first combiner rf_out lost one edge in four at tt. The
+restorer was left as it was. A smaller error needs less wiring on each ring
+node, to pay for a wider input pair, or a restorer that decides near the ring
+crossing, where the inputs slope about 6 mV/ps. Mismatch draws follow the
+extracted device order, so ten samples of two layouts differ by more than the
+layouts do (a keeper-only change moved the untrimmed sigma from 9.7 to
+11.8 ps).
+
 Output stops at the highest code at two crossed corners
 -------------------------------------------------------
 The crossed-corner sweep of this release (the record of ``make skewed``)
