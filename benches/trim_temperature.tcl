@@ -15,7 +15,7 @@ set vdd 1.2
 set coarse [dict get [trim::main_code] coarse_code]
 set medium [dict get [trim::main_code] medium_code]
 set t_enable 6e-9
-set step 1.4e-12
+set step 1.33e-12
 
 # In use, the calibration retunes the code at every start, so each
 # temperature is also run at a code near the 27 C frequency, estimated from

@@ -13,7 +13,11 @@ xwindow6  vdd vss ph5  ph6  window6  window_gate
 xwindow10 vdd vss ph9  ph10 window10 window_gate
 xwindow14 vdd vss ph13 ph14 window14 window_gate
 
-* data phases, trimmed on the restored phase before the inverter
+* data phases
+* The trim bank sits on each inverter's output, not on the restored phase. A
+* bank on the phase slowed its restorer's rising edge until, at ss_cold and
+* the top code, ph8 and ph12 peaked at 0.81 V and the inverter's output fell
+* only to 0.30 V. Every restored phase now carries one inverter's gate load.
 xdelay0 vdd vss ph8  data_b0 data_delay
 xdelay1 vdd vss ph12 data_b1 data_delay
 xdelay2 vdd vss ph0  data_b2 data_delay
@@ -32,11 +36,12 @@ xbranch3 vdd vss data_b3 window6  window2  node tristate_branch
 Xsense vdd vss node node_b comb_sense
 Xdrive vdd vss node_b comb comb_drive
 
-* delay trim on the data phases, five bits each
-Xtrim0 vdd vss ph0 trim0 trim1 trim2 trim3 trim4 trim_bank
-Xtrim4 vdd vss ph4 trim5 trim6 trim7 trim8 trim9 trim_bank
-Xtrim8 vdd vss ph8 trim10 trim11 trim12 trim13 trim14 trim_bank
-Xtrim12 vdd vss ph12 trim15 trim16 trim17 trim18 trim19 trim_bank
+* delay trim, five bits a data path
+* The trim port keeps its order, five bits for each of ph0, ph4, ph8 and ph12.
+Xtrim0 vdd vss data_b2 trim0 trim1 trim2 trim3 trim4 trim_bank
+Xtrim4 vdd vss data_b3 trim5 trim6 trim7 trim8 trim9 trim_bank
+Xtrim8 vdd vss data_b0 trim10 trim11 trim12 trim13 trim14 trim_bank
+Xtrim12 vdd vss data_b1 trim15 trim16 trim17 trim18 trim19 trim_bank
 
 * unused phases, loaded like the others
 Xspare3 vdd vss ph3 phase_load

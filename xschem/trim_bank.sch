@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {binary MOS capacitors on one data phase, switched through their diffusions} -400 -300 0 0 0.3 0.3 {}
+T {binary MOS capacitors on the output of one data inverter, switched through their diffusions} -400 -300 0 0 0.3 0.3 {}
 T {Each unit capacitor is its own instance, as the layout draws it, so a weight-16 bit averages its mismatch over 16 draws and the steps stay close to binary.} -400 -270 0 0 0.2 0.2 {}
 C {iopin.sym} -340 -220 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -340 -200 0 0 {name=p2 lab=vss}
-C {iopin.sym} -340 -180 0 0 {name=p3 lab=phase}
+C {iopin.sym} -340 -180 0 0 {name=p3 lab=data}
 C {ipin.sym} -340 -160 0 0 {name=p4 lab=trim0}
 C {ipin.sym} -340 -140 0 0 {name=p5 lab=trim1}
 C {ipin.sym} -340 -120 0 0 {name=p6 lab=trim2}
@@ -16,7 +16,7 @@ C {ipin.sym} -340 -100 0 0 {name=p7 lab=trim3}
 C {ipin.sym} -340 -80 0 0 {name=p8 lab=trim4}
 T {bit 0, weight 1} -40 -460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit low holds sd at vdd, which keeps the channel off at any phase voltage} 40 -420 0 0 0.2 0.2 {}
+T {bit low holds sd at vdd, which keeps the channel off at any data voltage} 40 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=trim0}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=sd0}
@@ -27,10 +27,10 @@ C {lab_pin.sym} 20 -310 0 0 {name=l5 lab=sd0}
 C {lab_pin.sym} -20 -280 0 0 {name=l6 lab=trim0}
 C {lab_pin.sym} 20 -250 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -280 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MC0_0 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {unit: 1.34 ps a step behind the restorer output stage, so the 31 steps span 41 ps and no single step passes 1.5 ps} 40 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MC0_0 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit: 1.13 to 1.49 ps a step behind the 3 um data inverter, 1.33 ps on average. The step shrinks as the bank fills, so the first steps set the size.} 40 -140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -150 0 0 {name=l9 lab=sd0}
-C {lab_pin.sym} -20 -120 0 0 {name=l10 lab=phase}
+C {lab_pin.sym} -20 -120 0 0 {name=l10 lab=data}
 C {lab_pin.sym} 20 -90 0 0 {name=l11 lab=sd0}
 C {lab_pin.sym} 20 -120 0 0 {name=l12 lab=vss}
 T {bit 1, weight 2} 560 -460 0 0 0.25 0.25 {}
@@ -44,14 +44,14 @@ C {lab_pin.sym} 620 -310 0 0 {name=l17 lab=sd1}
 C {lab_pin.sym} 580 -280 0 0 {name=l18 lab=trim1}
 C {lab_pin.sym} 620 -250 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 620 -280 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -120 0 0 {name=MC1_0 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -120 0 0 {name=MC1_0 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -150 0 0 {name=l21 lab=sd1}
-C {lab_pin.sym} 580 -120 0 0 {name=l22 lab=phase}
+C {lab_pin.sym} 580 -120 0 0 {name=l22 lab=data}
 C {lab_pin.sym} 620 -90 0 0 {name=l23 lab=sd1}
 C {lab_pin.sym} 620 -120 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -120 0 0 {name=MC1_1 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -120 0 0 {name=MC1_1 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 -150 0 0 {name=l25 lab=sd1}
-C {lab_pin.sym} 720 -120 0 0 {name=l26 lab=phase}
+C {lab_pin.sym} 720 -120 0 0 {name=l26 lab=data}
 C {lab_pin.sym} 760 -90 0 0 {name=l27 lab=sd1}
 C {lab_pin.sym} 760 -120 0 0 {name=l28 lab=vss}
 T {bit 2, weight 4} 1160 -460 0 0 0.25 0.25 {}
@@ -65,24 +65,24 @@ C {lab_pin.sym} 1220 -310 0 0 {name=l33 lab=sd2}
 C {lab_pin.sym} 1180 -280 0 0 {name=l34 lab=trim2}
 C {lab_pin.sym} 1220 -250 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1220 -280 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -120 0 0 {name=MC2_0 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -120 0 0 {name=MC2_0 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -150 0 0 {name=l37 lab=sd2}
-C {lab_pin.sym} 1180 -120 0 0 {name=l38 lab=phase}
+C {lab_pin.sym} 1180 -120 0 0 {name=l38 lab=data}
 C {lab_pin.sym} 1220 -90 0 0 {name=l39 lab=sd2}
 C {lab_pin.sym} 1220 -120 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -120 0 0 {name=MC2_1 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -120 0 0 {name=MC2_1 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 -150 0 0 {name=l41 lab=sd2}
-C {lab_pin.sym} 1320 -120 0 0 {name=l42 lab=phase}
+C {lab_pin.sym} 1320 -120 0 0 {name=l42 lab=data}
 C {lab_pin.sym} 1360 -90 0 0 {name=l43 lab=sd2}
 C {lab_pin.sym} 1360 -120 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -120 0 0 {name=MC2_2 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -120 0 0 {name=MC2_2 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 -150 0 0 {name=l45 lab=sd2}
-C {lab_pin.sym} 1460 -120 0 0 {name=l46 lab=phase}
+C {lab_pin.sym} 1460 -120 0 0 {name=l46 lab=data}
 C {lab_pin.sym} 1500 -90 0 0 {name=l47 lab=sd2}
 C {lab_pin.sym} 1500 -120 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -120 0 0 {name=MC2_3 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -120 0 0 {name=MC2_3 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 -150 0 0 {name=l49 lab=sd2}
-C {lab_pin.sym} 1600 -120 0 0 {name=l50 lab=phase}
+C {lab_pin.sym} 1600 -120 0 0 {name=l50 lab=data}
 C {lab_pin.sym} 1640 -90 0 0 {name=l51 lab=sd2}
 C {lab_pin.sym} 1640 -120 0 0 {name=l52 lab=vss}
 T {bit 3, weight 8} 1760 -460 0 0 0.25 0.25 {}
@@ -96,44 +96,44 @@ C {lab_pin.sym} 1820 -310 0 0 {name=l57 lab=sd3}
 C {lab_pin.sym} 1780 -280 0 0 {name=l58 lab=trim3}
 C {lab_pin.sym} 1820 -250 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1820 -280 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -120 0 0 {name=MC3_0 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -120 0 0 {name=MC3_0 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -150 0 0 {name=l61 lab=sd3}
-C {lab_pin.sym} 1780 -120 0 0 {name=l62 lab=phase}
+C {lab_pin.sym} 1780 -120 0 0 {name=l62 lab=data}
 C {lab_pin.sym} 1820 -90 0 0 {name=l63 lab=sd3}
 C {lab_pin.sym} 1820 -120 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -120 0 0 {name=MC3_1 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -120 0 0 {name=MC3_1 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1960 -150 0 0 {name=l65 lab=sd3}
-C {lab_pin.sym} 1920 -120 0 0 {name=l66 lab=phase}
+C {lab_pin.sym} 1920 -120 0 0 {name=l66 lab=data}
 C {lab_pin.sym} 1960 -90 0 0 {name=l67 lab=sd3}
 C {lab_pin.sym} 1960 -120 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -120 0 0 {name=MC3_2 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -120 0 0 {name=MC3_2 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 -150 0 0 {name=l69 lab=sd3}
-C {lab_pin.sym} 2060 -120 0 0 {name=l70 lab=phase}
+C {lab_pin.sym} 2060 -120 0 0 {name=l70 lab=data}
 C {lab_pin.sym} 2100 -90 0 0 {name=l71 lab=sd3}
 C {lab_pin.sym} 2100 -120 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -120 0 0 {name=MC3_3 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -120 0 0 {name=MC3_3 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2240 -150 0 0 {name=l73 lab=sd3}
-C {lab_pin.sym} 2200 -120 0 0 {name=l74 lab=phase}
+C {lab_pin.sym} 2200 -120 0 0 {name=l74 lab=data}
 C {lab_pin.sym} 2240 -90 0 0 {name=l75 lab=sd3}
 C {lab_pin.sym} 2240 -120 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 20 0 0 {name=MC3_4 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 20 0 0 {name=MC3_4 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -10 0 0 {name=l77 lab=sd3}
-C {lab_pin.sym} 1780 20 0 0 {name=l78 lab=phase}
+C {lab_pin.sym} 1780 20 0 0 {name=l78 lab=data}
 C {lab_pin.sym} 1820 50 0 0 {name=l79 lab=sd3}
 C {lab_pin.sym} 1820 20 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 20 0 0 {name=MC3_5 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 20 0 0 {name=MC3_5 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1960 -10 0 0 {name=l81 lab=sd3}
-C {lab_pin.sym} 1920 20 0 0 {name=l82 lab=phase}
+C {lab_pin.sym} 1920 20 0 0 {name=l82 lab=data}
 C {lab_pin.sym} 1960 50 0 0 {name=l83 lab=sd3}
 C {lab_pin.sym} 1960 20 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 20 0 0 {name=MC3_6 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 20 0 0 {name=MC3_6 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 -10 0 0 {name=l85 lab=sd3}
-C {lab_pin.sym} 2060 20 0 0 {name=l86 lab=phase}
+C {lab_pin.sym} 2060 20 0 0 {name=l86 lab=data}
 C {lab_pin.sym} 2100 50 0 0 {name=l87 lab=sd3}
 C {lab_pin.sym} 2100 20 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2220 20 0 0 {name=MC3_7 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2220 20 0 0 {name=MC3_7 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2240 -10 0 0 {name=l89 lab=sd3}
-C {lab_pin.sym} 2200 20 0 0 {name=l90 lab=phase}
+C {lab_pin.sym} 2200 20 0 0 {name=l90 lab=data}
 C {lab_pin.sym} 2240 50 0 0 {name=l91 lab=sd3}
 C {lab_pin.sym} 2240 20 0 0 {name=l92 lab=vss}
 T {bit 4, weight 16} 2360 -460 0 0 0.25 0.25 {}
@@ -147,83 +147,83 @@ C {lab_pin.sym} 2420 -310 0 0 {name=l97 lab=sd4}
 C {lab_pin.sym} 2380 -280 0 0 {name=l98 lab=trim4}
 C {lab_pin.sym} 2420 -250 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 2420 -280 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -120 0 0 {name=MC4_0 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -120 0 0 {name=MC4_0 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -150 0 0 {name=l101 lab=sd4}
-C {lab_pin.sym} 2380 -120 0 0 {name=l102 lab=phase}
+C {lab_pin.sym} 2380 -120 0 0 {name=l102 lab=data}
 C {lab_pin.sym} 2420 -90 0 0 {name=l103 lab=sd4}
 C {lab_pin.sym} 2420 -120 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -120 0 0 {name=MC4_1 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -120 0 0 {name=MC4_1 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2560 -150 0 0 {name=l105 lab=sd4}
-C {lab_pin.sym} 2520 -120 0 0 {name=l106 lab=phase}
+C {lab_pin.sym} 2520 -120 0 0 {name=l106 lab=data}
 C {lab_pin.sym} 2560 -90 0 0 {name=l107 lab=sd4}
 C {lab_pin.sym} 2560 -120 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 -120 0 0 {name=MC4_2 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 -120 0 0 {name=MC4_2 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2700 -150 0 0 {name=l109 lab=sd4}
-C {lab_pin.sym} 2660 -120 0 0 {name=l110 lab=phase}
+C {lab_pin.sym} 2660 -120 0 0 {name=l110 lab=data}
 C {lab_pin.sym} 2700 -90 0 0 {name=l111 lab=sd4}
 C {lab_pin.sym} 2700 -120 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -120 0 0 {name=MC4_3 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -120 0 0 {name=MC4_3 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2840 -150 0 0 {name=l113 lab=sd4}
-C {lab_pin.sym} 2800 -120 0 0 {name=l114 lab=phase}
+C {lab_pin.sym} 2800 -120 0 0 {name=l114 lab=data}
 C {lab_pin.sym} 2840 -90 0 0 {name=l115 lab=sd4}
 C {lab_pin.sym} 2840 -120 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 20 0 0 {name=MC4_4 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 20 0 0 {name=MC4_4 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -10 0 0 {name=l117 lab=sd4}
-C {lab_pin.sym} 2380 20 0 0 {name=l118 lab=phase}
+C {lab_pin.sym} 2380 20 0 0 {name=l118 lab=data}
 C {lab_pin.sym} 2420 50 0 0 {name=l119 lab=sd4}
 C {lab_pin.sym} 2420 20 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2540 20 0 0 {name=MC4_5 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 20 0 0 {name=MC4_5 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2560 -10 0 0 {name=l121 lab=sd4}
-C {lab_pin.sym} 2520 20 0 0 {name=l122 lab=phase}
+C {lab_pin.sym} 2520 20 0 0 {name=l122 lab=data}
 C {lab_pin.sym} 2560 50 0 0 {name=l123 lab=sd4}
 C {lab_pin.sym} 2560 20 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 20 0 0 {name=MC4_6 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 20 0 0 {name=MC4_6 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2700 -10 0 0 {name=l125 lab=sd4}
-C {lab_pin.sym} 2660 20 0 0 {name=l126 lab=phase}
+C {lab_pin.sym} 2660 20 0 0 {name=l126 lab=data}
 C {lab_pin.sym} 2700 50 0 0 {name=l127 lab=sd4}
 C {lab_pin.sym} 2700 20 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2820 20 0 0 {name=MC4_7 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 20 0 0 {name=MC4_7 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2840 -10 0 0 {name=l129 lab=sd4}
-C {lab_pin.sym} 2800 20 0 0 {name=l130 lab=phase}
+C {lab_pin.sym} 2800 20 0 0 {name=l130 lab=data}
 C {lab_pin.sym} 2840 50 0 0 {name=l131 lab=sd4}
 C {lab_pin.sym} 2840 20 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 160 0 0 {name=MC4_8 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 160 0 0 {name=MC4_8 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 130 0 0 {name=l133 lab=sd4}
-C {lab_pin.sym} 2380 160 0 0 {name=l134 lab=phase}
+C {lab_pin.sym} 2380 160 0 0 {name=l134 lab=data}
 C {lab_pin.sym} 2420 190 0 0 {name=l135 lab=sd4}
 C {lab_pin.sym} 2420 160 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2540 160 0 0 {name=MC4_9 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 160 0 0 {name=MC4_9 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2560 130 0 0 {name=l137 lab=sd4}
-C {lab_pin.sym} 2520 160 0 0 {name=l138 lab=phase}
+C {lab_pin.sym} 2520 160 0 0 {name=l138 lab=data}
 C {lab_pin.sym} 2560 190 0 0 {name=l139 lab=sd4}
 C {lab_pin.sym} 2560 160 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 160 0 0 {name=MC4_10 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 160 0 0 {name=MC4_10 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2700 130 0 0 {name=l141 lab=sd4}
-C {lab_pin.sym} 2660 160 0 0 {name=l142 lab=phase}
+C {lab_pin.sym} 2660 160 0 0 {name=l142 lab=data}
 C {lab_pin.sym} 2700 190 0 0 {name=l143 lab=sd4}
 C {lab_pin.sym} 2700 160 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2820 160 0 0 {name=MC4_11 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 160 0 0 {name=MC4_11 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2840 130 0 0 {name=l145 lab=sd4}
-C {lab_pin.sym} 2800 160 0 0 {name=l146 lab=phase}
+C {lab_pin.sym} 2800 160 0 0 {name=l146 lab=data}
 C {lab_pin.sym} 2840 190 0 0 {name=l147 lab=sd4}
 C {lab_pin.sym} 2840 160 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MC4_12 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MC4_12 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 0 {name=l149 lab=sd4}
-C {lab_pin.sym} 2380 300 0 0 {name=l150 lab=phase}
+C {lab_pin.sym} 2380 300 0 0 {name=l150 lab=data}
 C {lab_pin.sym} 2420 330 0 0 {name=l151 lab=sd4}
 C {lab_pin.sym} 2420 300 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2540 300 0 0 {name=MC4_13 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 300 0 0 {name=MC4_13 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2560 270 0 0 {name=l153 lab=sd4}
-C {lab_pin.sym} 2520 300 0 0 {name=l154 lab=phase}
+C {lab_pin.sym} 2520 300 0 0 {name=l154 lab=data}
 C {lab_pin.sym} 2560 330 0 0 {name=l155 lab=sd4}
 C {lab_pin.sym} 2560 300 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 300 0 0 {name=MC4_14 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 300 0 0 {name=MC4_14 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2700 270 0 0 {name=l157 lab=sd4}
-C {lab_pin.sym} 2660 300 0 0 {name=l158 lab=phase}
+C {lab_pin.sym} 2660 300 0 0 {name=l158 lab=data}
 C {lab_pin.sym} 2700 330 0 0 {name=l159 lab=sd4}
 C {lab_pin.sym} 2700 300 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2820 300 0 0 {name=MC4_15 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 300 0 0 {name=MC4_15 l=0.35u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2840 270 0 0 {name=l161 lab=sd4}
-C {lab_pin.sym} 2800 300 0 0 {name=l162 lab=phase}
+C {lab_pin.sym} 2800 300 0 0 {name=l162 lab=data}
 C {lab_pin.sym} 2840 330 0 0 {name=l163 lab=sd4}
 C {lab_pin.sym} 2840 300 0 0 {name=l164 lab=vss}
