@@ -156,8 +156,11 @@ case.
        written one device per finger, as the layout extracts, the stage
        loses 12 to 16% of its speed. A third pass on the extracted core (smaller
        restorer input) reached 585.8 MHz at ss_cold against the 620 MHz that
-       2.48 GHz needs. Not closed: the ring node's wiring (13 fF of 52 fF,
-       7.6 fF of it to the supplies) is what is left to cut, in the drawing.
+       2.48 GHz needs. A fourth, a new floorplan with the sizes kept, cut
+       each ring node's wire from 86 to 76 um and reached 595.1 MHz. Not
+       closed: about 43 fF of the 57 fF a node is device charge, so what is
+       left lies in the finger layout and the restorer's input, not in the
+       drawing. Listed in ``signoff/pending`` with its best figure.
      - ``range`` at ss_cold on the extracted core; ``ring`` bench of the
        core alone at three corners.
    * - FR2
@@ -179,8 +182,12 @@ case.
        trim bank went to 5 bits (31 unit capacitors, step 1.42 ps, range
        44 ps, 20-bit port), and the spread bench now measures, corrects with
        the nominal step, measures again and corrects with the steps seen on
-       the part, inside one ngspice session per sample. Ten samples on the
-       extracted core trim to 0.76 to 1.56 (untrimmed 10.0 to 53.1 ps) ps.
+       the part, inside one ngspice session per sample. The restorer's error
+       is carried by its input NMOS (0.85 ps per mV of its threshold), which
+       the ring node cannot afford to widen, so the untrimmed sigma stays
+       near 9.7 ps. The bank now sits on the data inverter's output, where
+       it steps 1.13 to 1.49 ps over 40.9 ps. The release run's spread is
+       in the README.
      - ``spread``, ten samples at tt; ``make trim_temperature`` for the
        codes set at 27 C and kept at -20 and 85 C.
    * - FR4
@@ -197,7 +204,11 @@ case.
      - major
      - The two NMOS-timed edges of the combined node were slow there. The
        branch NMOS pair, the data delay's output NMOS, the window NAND and
-       the sense inverter's NMOS were widened, which gives 1.15 V of swing.
+       the sense inverter's NMOS were widened, which gave 1.15 V of swing.
+       The window decode was then rebuilt (window k from the rise of
+       ph(k-1) to the fall of ph(k)), because short restored pulses at the
+       top of the band left the node floating or stuck; see the review of
+       that change below.
      - ``make skewed`` (crossed corners, recorded).
    * - FR6
      - CI used 131 CPU-minutes, and the second and third releases would add
@@ -218,8 +229,13 @@ case.
      - The 129 pA/rtHz was the 1 Ohm sense resistor's own thermal noise
        (4kT/R). The bench now senses the current with a noiseless
        current-controlled source and lists every device group. The DAC's unit
-       sources now hold 12.8 of 14.2 pA/rtHz, for -82.7 dBc/Hz at tt; larger
-       unit sources are left for the next release.
+       sources held 12.8 of 14.2 pA/rtHz, mostly channel thermal noise (10.6)
+       with 5.5 of flicker. The sources doubled in area and the vbp filter
+       resistor went to 0.24 MOhm, for 13.0 pA/rtHz in all. The bench's gain
+       had been read a few ns after its own code step, while vring still
+       moved, which overstated it by about a quarter; it now comes from two
+       clean runs. The estimate at tt is -86.9 dBc/Hz on the merged state
+       (single noise run before the release run).
      - ``noise`` prints each group's share.
    * - FR8
      - The PA slice inputs were a custom inverter.
@@ -247,10 +263,13 @@ case.
      - A DAC-alone step of coarse bit 3 moved the first window's count by
        -3.9 (tt), -9.8 (ss_cold) and -1.7 (ff_hot) counts. The vbc filter
        resistor went from 0.9 MOhm to about 30 kOhm, so vbc recovers in 1 to
-       3 us, which leaves -0.25, -1.24 and -0.10 counts. ss_cold still
-       misses one count by a quarter.
-     - DAC-alone transient of the design notes (not in CI); listed in
-       ``signoff/pending``.
+       3 us, which left -0.25, -1.24 and -0.10 counts. A committed bench,
+       which also steps vring as the running DCO does, read -0.60, -1.58 and
+       -0.34. Most of the charge sat behind the 0.9 MOhm vbp filter, which
+       went to 0.24 MOhm with more capacitance, the vbc resistor to
+       3.5 kOhm: -0.23, -0.54 and -0.18 counts.
+     - ``dac_step`` bench at every corner, project row
+       ``code_step_count`` (at most one count).
    * - DR12
      - CI CPU would reach about 300 minutes with the extracted core, the
        trim passes, the model and the faults.
@@ -261,8 +280,8 @@ case.
      - Trim rounding spreads the intervals by up to twice the step, and a
        one-pass trim with a wrong nominal step cannot reach 5 ps.
      - major
-     - Step 1.42 ps (end points), two corrections, the second with the
-       measured steps. The range covers about +-2.4 sigma of the untrimmed
-       edge error rather than +-4 sigma, and two single steps are 1.53
-       and 1.54 ps.
+     - Two corrections, the second with the measured steps. The trim_step
+       bench now sweeps every code on every path (it had mixed paths), and
+       every single step is 1.13 to 1.49 ps. The range covers about +-2.1
+       sigma of the untrimmed edge error rather than +-4 sigma.
      - ``spread``; listed in ``signoff/pending``.
