@@ -285,3 +285,93 @@ case.
        every single step is 1.13 to 1.49 ps. The range covers about +-2.1
        sigma of the untrimmed edge error rather than +-4 sigma.
      - ``spread``; listed in ``signoff/pending``.
+
+Review of the combiner change
+-----------------------------
+
+Two changes to the edge combiner went against the plan in this release: the
+windows are built from pairs of restored phases (window k from the rise of
+ph(k-1) to two gates after the fall of ph(k)) instead of from falling edges
+only, and the trim bank moved from the restored data phase to the data
+inverter's output. One reviewer read the requirements, the plan and the
+changed combiner after the first change was built and while the second was
+being built, and ran single whole-DCO transients without mismatch in a scratch
+copy (ring core extracted, the moved bank with the data inverter still at
+3/1.5 um). The built move widened that inverter's NMOS to 3 um, so case CR1
+was judged on a netlist that differs from the one committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - A branch pulls the node low only while its data phase is still high
+       when the hand-over two steps earlier falls. At ss_cold one output of
+       each drawn restorer is high for only 1.9 to 2.2 steps, and the
+       reviewer's netlist dropped two of four output edges from 2.36 to
+       2.49 GHz at trim codes 0, 16 and 31.
+     - blocker
+     - The committed move (3 um data NMOS) runs at full rate at (15,63) at
+       ss_cold (2.363 GHz) and in the crossed-corner sweep, but above the
+       ring's present reach at ss_cold it was not run, and the data edge
+       beats the hand-over by about 20 ps. Proposed: gate each branch by
+       windows only, with windows on the spare phases 3, 7, 11 and 15, so
+       that no enable depends on a restored rising edge. Not built.
+     - ``range`` at ss_cold; listed in ``signoff/pending``.
+   * - CR2
+     - Falling output edges are neither trimmed nor measured. In every drawn
+       restorer one DCVS node carries about 0.6 fF and one output-stage node
+       about 0.8 fF more wire than its twin, so complementary phases fall 11
+       to 22 ps away from eight steps apart, and the falling-edge intervals
+       spread 30 ps without mismatch.
+     - major
+     - Draw the restorer mirror-symmetric, and measure falling edges and
+       pulse centres too. Not done.
+     - Listed in ``signoff/pending``.
+   * - CR3
+     - Codes set at 1.2 V cancel a 36 to 38 ps layout offset that runs on
+       the ring's swing, while the bank's step follows vdd (1.42, 1.15 and
+       0.99 ps at 1.08, 1.2 and 1.32 V), so the same codes leave 10 ps at
+       1.08 V without mismatch.
+     - major
+     - Remove the offset (CR2) so that the codes stay near mid, and extend
+       the trim record to both supply ends. Not done.
+     - ``make trim_temperature`` (temperature only); listed in
+       ``signoff/pending``.
+   * - CR4
+     - Much of the trim range is spent on that layout offset, and the step
+       shrinks on fast parts (0.88 ps at ff_hot), leaving little range for
+       mismatch.
+     - major
+     - As CR2, then size the bank for +-4 sigma of mismatch at the fastest
+       condition, 6 bits if needed.
+     - ``spread``; with ``trim_range`` in ``signoff/pending``.
+   * - CR5
+     - ro_clk is restored phase 1 taken straight off the restorer: at ss_cold
+       it is high for 226 ps of 1693 ps, and 60 fF of route stops it from
+       crossing mid-rail. It also opens window 2, so its load moves that
+       branch's edge by 3 to 4 ps.
+     - major
+     - Buffer ro_clk inside the core with dummies on ph5, ph9 and ph13, and
+       give the flow its real high time. Not built; the calibration logic
+       comes with the next release.
+     - Listed in ``signoff/pending``.
+   * - CR6
+     - The trim procedure takes the first rf_out edge after the trigger as
+       path 0's, which holds only while that path's latency is under four
+       steps; at ss_cold or tt at 1.08 V with code 31 it is 4.2 to 4.8.
+     - major
+     - Identify each path's edge by moving its code, or centre the trigger
+       on the latency range and reject edges near a slot boundary. Not done.
+     - Listed in ``signoff/pending``.
+   * - CR7
+     - Both node edges are made before the outgoing device breaks (69 and
+       54 ps of overlap at tt), which adds about 1.3 ps of sigma per edge.
+     - minor
+     - Widen the NOR's data NMOS and the NAND's closing PMOS. Not done.
+     - Listed in ``signoff/pending``.
