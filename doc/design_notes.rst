@@ -462,8 +462,11 @@ all with ss devices and bcs passives at -20 C and 1.08 V, both at code
 (15,63); the lowest code runs there. An earlier single run at ss_cold, taken
 while the combiner was being changed, showed the ring still running and the
 combined node stuck between 0.33 and 0.98 V after a step to (15,63). The cause
-at these two points has not been found yet, and both stand in
-``signoff/pending``.
+at these two points was not found then. That sweep ran on the third speed
+attempt, which was taken back. The sweep on commit 1e10f64, with the rebuilt
+combiner and the trim bank on the data inverter, runs at full swing at
+both codes at every crossed point; what is left there is ring speed (the
+top code misses 2.48 GHz at sf, -20 C and with ss devices and bcs passives).
 
 Kick fault stopped biting once the core was extracted
 -----------------------------------------------------
