@@ -4,11 +4,13 @@
 .param coarse_code=0 medium_code=0
 
 * Code steps (0,0) -> (7,63) at 25 ns -> (8,0) at 31 ns, the largest step the
-* search makes. Enable falls at 39 ns and rises again at 40 ns.
+* search makes. Enable falls at 45 ns and rises again at 46 ns, which leaves
+* room for seven ring periods from 24 ns at (0,0) at ss_cold whatever the
+* ring's phase at 24 ns.
 .param coarse_code1=7 medium_code1=63 coarse_code2=8 medium_code2=0 t_code1=25n t_code2=31n
-.param t_disable=39n t_reenable=40n
+.param t_disable=45n t_reenable=46n
 
-.tran 5p 54n
+.tran 5p 60n
 .control
 run
 write startup.raw v(en) v(xdut.vring) v(xdut.xcore.p0) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.p3)

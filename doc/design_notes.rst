@@ -476,3 +476,17 @@ so the patched schematic was never simulated and the fault went uncaught in a
 whole sign-off run of the configuration. The patch now ties the kick gates to
 vss in the layout script as well as in the schematic, and the fault entry
 rebuilds the layout; with it the kicked pair reads 0 against at least 0.5.
+
+Code-step record ended before seven periods
+-------------------------------------------
+The code_step row counts seven good ring periods in a row from the first
+rising crossing of pair 0 after 24 ns, and the startup bench disabled the
+ring at 39 ns. On the redrawn core pair 0 crossed at 23.90 ns at tt, so the
+count began at 26.64 ns and its seventh period ran into the disable: the row
+read 30 ns (CI run D on commit 1e10f64), while the periods across both code
+steps were in order and at full swing. The same bench with the old floorplan
+crossed at 24.16 ns and passed. At (0,0) the ring period is up to 2.9 ns at
+ss_cold, so seven periods from 24 ns need up to about 44 ns. The disable moved
+to 45 ns and the second enable to 46 ns, with the record 6 ns longer. The row
+then reads 2.64, 1.22 and 0.75 ns at tt, ss_cold and ff_hot (single startup
+runs on the final netlists).

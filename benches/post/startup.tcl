@@ -15,7 +15,7 @@ puts [format "kick_pair_ratio = %.4f" [expr {$pair / $ring}]]
 # enables, from the 50% crossings of en
 set enable [meas::vector $raw en]
 set first [lindex [meas::crossings $time $enable [expr {$vdd / 2}] -rise] 0]
-set second [lindex [meas::crossings $time $enable [expr {$vdd / 2}] -rise -after 39e-9] 0]
+set second [lindex [meas::crossings $time $enable [expr {$vdd / 2}] -rise -after 45e-9] 0]
 # A ring that never starts within the record is given the rest of the record,
 # a lower bound of its start time, so the row fails instead of going unmeasured.
 proc start_ns {time diffs enable args} {

@@ -18,59 +18,65 @@ built yet).
 ![Drawn ring core](doc/ring_core.png)
 
 The ring core (eight stages, the kick and the eight restorers) is drawn by
-`layout/ring_core.tcl` (81.0 by 49.7 um, picture above, made by `make plot`
+`layout/ring_core.tcl` (81.0 by 45.1 um, picture above, made by `make plot`
 from the GDS). Every bench simulates it extracted from that layout, with the
 other blocks from their schematics. The stages sit in two facing rows, folded
-so that every stage-to-stage wire, the end cross included, is 12.8 um long,
-with each restorer beside its stage and dummy stages at the row ends.
+so that every stage-to-stage wire, the end cross included, is 12.1 um long,
+with each restorer beside its stage and dummy stages at the row ends. Each
+output spine drops straight onto its restorer's input pair, and all 16
+phase wires to the top edge are 42.5 um long.
 
 ## Results
 
-Every transistor figure below comes from run C, `.ci/run` on a clean clone of
-commit c4f9242 with an empty HOME: `signoff run` on `signoff/ring_core.toml`
-and `signoff/dco.toml`. The ring core is extracted from its layout in every
-bench, and the bias, DAC, combiner and buffer are simulated from their
-schematics, so "extracted core" in the table means exactly that. Codes
-found by the search stand beside their frequencies.
+Every transistor figure below comes from run D, `.ci/run` on a clean clone of
+commit 1e10f64 with an empty HOME and nothing beside it: `signoff run` on
+`signoff/ring_core.toml` and `signoff/dco.toml`. The ring core is extracted
+from its layout in every bench, and the bias, DAC, combiner and buffer are
+simulated from their schematics, so "extracted core" in the table means
+exactly that. Codes found by the search stand beside their frequencies. The
+startup rows come from run E, the release run on the final commit, because
+run D's startup bench ended its record too early (see the design notes).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Note |
 |---|---|---|---|---|---|---|
-| main_typical, output at (14,60) | 2.438 to 2.442 GHz | 2.4405 |  |  | extracted core |  |
-| power at 2.44 GHz | at most 4 mW | 3.19 |  |  | extracted core |  |
-| main_every_corner, after the search | 2.438 to 2.442 GHz | 2.4395 (14,59) | 2.3070 (15,63) | 2.4397 (10,48) | extracted core |  |
-| range_lowest_code, (0,0) | at most 2.402 GHz | 1.510 | 1.371 | 1.697 | extracted core |  |
-| range_highest_code, (15,63) | at least 2.480 GHz | 2.504 | 2.299 | 2.765 | extracted core |  |
-| medium_step at coarse 8 | 0.5 to 1.8 MHz | 1.090 | 0.984 | 1.198 | extracted core |  |
-| supply_pushing | at most 80 MHz/V | 65.1 | 86.1 | 7.7 | extracted core |  |
-| startup | at most 20 ns | 0.31 | 0.34 | 0.26 | extracted core | ff_hot at -20 C: 0.31 |
-| dac_headroom at 1.08 V | at least 0.25 V | 0.337 | 0.258 | 0.429 | extracted core |  |
-| edge_spread, 10 mismatch samples | at most 5 ps | 0.76 to 1.56 |  |  | extracted core | untrimmed 10.0 to 53.1 ps |
-| phase_noise (stretch, estimate from .noise) | at most -85 dBc/Hz | -82.7 |  |  | extracted core |  |
-| dac_compliance (project) | at least 0.99 | 0.9976 | 0.9985 | 0.9958 | extracted core |  |
-| kick_pair (project) | at least 0.5 | 0.882 | 0.858 | 0.867 | extracted core |  |
-| code_step (project) | at most 3 ns | 0.16 | 1.59 | 0.99 | extracted core |  |
-| restart (project) | at most 20 ns | 0.22 | 0.20 | 0.28 | extracted core |  |
-| powerup_start (project) | at most 20 ns | 0.36 | 0.39 | 0.31 | extracted core |  |
-| bias_settling (project) | at most 40 us | 22.4 | 29.3 | 14.7 | extracted core |  |
-| ring_core startup, core alone on 250 uA | at most 20 ns | 0.27 | 0.30 | 0.22 | extracted core | ring bench, 362.1 MHz at ss_cold |
+| main_typical, output at (14,14) | 2.438 to 2.442 GHz | 2.4408 |  |  | extracted core |  |
+| power at 2.44 GHz | at most 4 mW | 3.03 |  |  | extracted core |  |
+| main_every_corner, after the search | 2.438 to 2.442 GHz | 2.4397 (14,13) | 2.3660 (15,63) | 2.4397 (10,13) | extracted core | ss_cold unmet |
+| range_lowest_code, (0,0) | at most 2.402 GHz | 1.538 | 1.399 | 1.721 | extracted core |  |
+| range_highest_code, (15,63) | at least 2.480 GHz | 2.558 | 2.363 | 2.819 | extracted core | ss_cold unmet |
+| medium_step at coarse 8 | 0.5 to 1.8 MHz | 1.166 | 1.092 | 1.125 | extracted core |  |
+| supply_pushing | at most 80 MHz/V | 25.6 | 64.6 | 22.4 | extracted core | ss_cold at (15,63) |
+| startup | at most 20 ns | STARTUP_TT | STARTUP_SS | STARTUP_FF | extracted core | ff_hot at -20 C: STARTUP_FFC |
+| dac_headroom at 1.08 V | at least 0.25 V | 0.337 | 0.258 | 0.431 | extracted core |  |
+| edge_spread, 10 mismatch samples | at most 5 ps | 0.57 to 1.20 |  |  | extracted core | untrimmed 20.9 to 69.5 ps |
+| phase_noise (stretch, estimate from .noise) | at most -85 dBc/Hz | -86.9 |  |  | extracted core | gain from two runs |
+| dac_compliance (project) | at least 0.99 | 0.9980 | 0.9987 | 0.9964 | extracted core |  |
+| kick_pair (project) | at least 0.5 | KICK_TT | KICK_SS | KICK_FF | extracted core |  |
+| code_step (project) | at most 3 ns | STEP_TT | STEP_SS | STEP_FF | extracted core |  |
+| restart (project) | at most 20 ns | RESTART_TT | RESTART_SS | RESTART_FF | extracted core |  |
+| powerup_start (project) | at most 20 ns | 0.33 | 0.36 | 0.28 | extracted core |  |
+| bias_settling (project) | at most 40 us | 21.1 | 27.8 | 13.9 | extracted core |  |
+| code_step_count (project) | at most 1 count | 0.23 | 0.54 | 0.18 | schematic | bias and DAC alone |
+| ring_core startup, core alone on 250 uA | at most 20 ns | 0.26 | 0.29 | 0.21 | extracted core | ring bench |
 
 Rows not met stand in `signoff/pending` with their reasons, and so do the
 model, calibration and flow rows that have no bench yet. The slow corner is
-the open problem of this release: at ss_cold the highest code gives 2.30 GHz
-with vring at the 0.83 V that the DAC headroom allows (the ring alone reached
-580 MHz on 455 uA in the run the design notes give), so neither 2.44 GHz nor
-2.48 GHz is reachable there. Three attempts and what limits the ring are in
-the design notes and in `signoff/pending`; what is left to cut is the wiring
-of each ring node, about a quarter of its load, which needs a new floorplan
-of the core.
+still the open problem: at ss_cold the highest code gives 2.363 GHz with vring
+at the 0.83 V that the DAC headroom allows, so neither 2.44 GHz nor 2.48 GHz
+is reachable there, and the crossed-corner sweep misses 2.48 GHz at sf, -20 C
+and with ss devices and bcs passives for the same reason. Four attempts and
+what limits the ring are in the design notes and in `signoff/pending`; after
+the new floorplan most of a ring node's load is device charge, not wire.
 
 The drawn core alone (`signoff/ring_core.toml`) is DRC clean and LVS matched
-in run C, starts within 0.3 ns at every corner on the ring bench,
-and its planted layout fault (two phase outputs of each odd restorer swapped)
-is caught by LVS. The planted circuit fault `no_kick` is caught by
-`kick_pair` in the same run. Run C took 24 minutes on 8 cores, and its
-benches add up to 148 minutes of single-threaded runs (`tclsh benches/cpu_times.tcl`); `.ci/run` now also
-prints the CPU total of the whole run, which run C did not yet print.
+in run D, starts within 0.3 ns at every corner on the ring bench, and its
+planted layout fault (two phase outputs of each odd restorer swapped) is
+caught by LVS. The planted circuit fault `no_kick` is caught by `kick_pair`
+in the same run. Run D took 35 minutes on 8 cores shared with the
+crossed-corner sweep, and 103 CPU-minutes for the whole CI as `.ci/run`
+prints it; its benches add up to 238 minutes of single-threaded runs
+(`tclsh benches/cpu_times.tcl`), which counts each bench's wall time while
+the machine was shared.
 
 ## Running it
 
@@ -115,7 +121,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 The four combined-edge intervals differ by the mismatch of their paths, most
 of it in the restorers, and the difference shows up as spurs at fRF/4 and
 fRF/2. Each data phase therefore has a 5-bit delay trim, a bank of 31 switched
-MOS capacitors on the restored phase with code 16 in the middle.
+MOS capacitors on the output of its data inverter, with code 16 in the middle.
 
 | Bits | Trims the edge of |
 |---|---|
@@ -134,7 +140,7 @@ The codes are set once, on a tester, from the DCO's pins alone:
 2. Average over many ring periods. Each edge's time after the trigger, less
    its share of the period (0, T/4, T/2 or 3T/4), is the delay of its path.
 3. Move each code by the difference between a common target and its path
-   delay, divided by the nominal step of 1.4 ps. The target is chosen within
+   delay, divided by the nominal step of 1.33 ps. The target is chosen within
    one step of the mean delay so that the rounded codes leave the smallest
    spread of intervals.
 4. Measure again. Each path's own step is its change in delay over its change
@@ -146,15 +152,20 @@ A later edge needs a lower code. The `spread` bench runs exactly this
 procedure on ten mismatch samples, inside one simulation per sample, and
 `make trim_temperature` keeps the codes of three samples at -20 C and 85 C
 and writes the record in `doc/trim_temperature.rst`. The bank's step and
-linearity come from `benches/trim_step.tcl` (tt, no mismatch, schematic):
+linearity come from `benches/trim_step.tcl`, which sweeps every code on every
+path (tt, no mismatch, extracted core, run on commit 9fbd748):
 
 | Figure | Value |
 |---|---|
-| step, end points | 1.42 ps |
-| largest single step (codes 3 to 4) | 1.54 ps |
-| range, code 0 to 31 | 44.0 ps |
-| INL, against the end-point line | 0.37 LSB |
-| DNL | 0.08 LSB |
+| mean step | 1.33 ps |
+| largest and smallest single step | 1.49 and 1.13 ps |
+| range, code 0 to 31, smallest path | 40.9 ps |
+| INL, against the end-point line | 0.56 LSB |
+| DNL | 0.15 LSB |
+
+The step is largest at low codes, because a later data edge trips the branch
+gate earlier in its swing. The range covers about +-2.1 sigma of the untrimmed
+edge error, and four of the ten spread samples use code 0 or 31 on one path.
 
 The edge errors move with the ring's swing, so the codes hold best at the code
 and temperature where they were set. A trim set at 27 C left up to 5.4 ps at
