@@ -168,8 +168,11 @@ gate earlier in its swing. The range covers about +-2.1 sigma of the untrimmed
 edge error, and four of the ten spread samples use code 0 or 31 on one path.
 
 The edge errors move with the ring's swing, so the codes hold best at the code
-and temperature where they were set. A trim set at 27 C left up to 5.4 ps at
-85 C on a sample with large errors (see the trim record).
+and temperature where they were set. Codes set at 27 C left up to 4.6 ps at
+-20 C and 4.2 ps at 85 C on three samples at the same code, and up to 3.3 ps
+at a code near the 27 C frequency (the trim record, made with the ring core
+from its schematic). A trim set at 1.2 V does not hold at 1.08 V, because the
+bank's step follows vdd (review case CR3).
 
 ## Layout of the project
 
