@@ -267,7 +267,12 @@ Trim set at 27 C drifts at 85 C
 With the codes set at 27 C, two of three samples spread 6.8 and 6.6 ps at
 85 C at the same code, and one still 5.4 ps near the 27 C frequency. The
 restorer's error grows with the ring's swing and with temperature, and the trim
-cancels it at one point only. Not fixed; it needs a smaller restorer error.
+cancels it at one point only. The restorer error was not made smaller. With
+the bank on the data inverter's output and the main code at (14,14), the same
+record (commit 2ca698e, ring core from its schematic) shows at most 4.6 ps at
+-20 C and 4.2 ps at 85 C at the same code, and 3.3 ps near the 27 C
+frequency. The bank's step now follows vdd more than temperature, so the
+supply is the larger risk (review case CR3).
 
 Layout of the ring core
 -----------------------
