@@ -28,14 +28,15 @@ phase wires to the top edge are 42.5 um long.
 
 ## Results
 
-Every transistor figure below comes from run D, `.ci/run` on a clean clone of
-commit 1e10f64 with an empty HOME and nothing beside it: `signoff run` on
+Every transistor figure below comes from run E, `.ci/run` on a clean clone of
+commit 2ca698e with an empty HOME and nothing beside it: `signoff run` on
 `signoff/ring_core.toml` and `signoff/dco.toml`. The ring core is extracted
 from its layout in every bench, and the bias, DAC, combiner and buffer are
 simulated from their schematics, so "extracted core" in the table means
-exactly that. Codes found by the search stand beside their frequencies. The
-startup rows come from run E, the release run on the final commit, because
-run D's startup bench ended its record too early (see the design notes).
+exactly that. Codes found by the search stand beside their frequencies. An
+earlier run of the same circuits (run D, commit 1e10f64) printed the same
+figures in every bench but startup, whose record then ended too early for
+the code_step row (see the design notes).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Note |
 |---|---|---|---|---|---|---|
@@ -46,18 +47,18 @@ run D's startup bench ended its record too early (see the design notes).
 | range_highest_code, (15,63) | at least 2.480 GHz | 2.558 | 2.363 | 2.819 | extracted core | ss_cold unmet |
 | medium_step at coarse 8 | 0.5 to 1.8 MHz | 1.166 | 1.092 | 1.125 | extracted core |  |
 | supply_pushing | at most 80 MHz/V | 25.6 | 64.6 | 22.4 | extracted core | ss_cold at (15,63) |
-| startup | at most 20 ns | STARTUP_TT | STARTUP_SS | STARTUP_FF | extracted core | ff_hot at -20 C: STARTUP_FFC |
+| startup | at most 20 ns | 0.29 | 0.33 | 0.25 | extracted core | ff_hot at -20 C: 0.29 |
 | dac_headroom at 1.08 V | at least 0.25 V | 0.337 | 0.258 | 0.431 | extracted core |  |
 | edge_spread, 10 mismatch samples | at most 5 ps | 0.57 to 1.20 |  |  | extracted core | untrimmed 20.9 to 69.5 ps |
 | phase_noise (stretch, estimate from .noise) | at most -85 dBc/Hz | -86.9 |  |  | extracted core | gain from two runs |
 | dac_compliance (project) | at least 0.99 | 0.9980 | 0.9987 | 0.9964 | extracted core |  |
-| kick_pair (project) | at least 0.5 | KICK_TT | KICK_SS | KICK_FF | extracted core |  |
-| code_step (project) | at most 3 ns | STEP_TT | STEP_SS | STEP_FF | extracted core |  |
-| restart (project) | at most 20 ns | RESTART_TT | RESTART_SS | RESTART_FF | extracted core |  |
+| kick_pair (project) | at least 0.5 | 0.882 | 0.858 | 0.867 | extracted core |  |
+| code_step (project) | at most 3 ns | 2.64 | 1.22 | 0.75 | extracted core |  |
+| restart (project) | at most 20 ns | 1.26 | 0.20 | 0.19 | extracted core |  |
 | powerup_start (project) | at most 20 ns | 0.33 | 0.36 | 0.28 | extracted core |  |
 | bias_settling (project) | at most 40 us | 21.1 | 27.8 | 13.9 | extracted core |  |
 | code_step_count (project) | at most 1 count | 0.23 | 0.54 | 0.18 | schematic | bias and DAC alone |
-| ring_core startup, core alone on 250 uA | at most 20 ns | 0.26 | 0.29 | 0.21 | extracted core | ring bench |
+| ring_core startup, core alone on 250 uA | at most 20 ns | 0.26 | 0.29 | 0.21 | extracted core | ring bench, 369.2 MHz at ss_cold |
 
 Rows not met stand in `signoff/pending` with their reasons, and so do the
 model, calibration and flow rows that have no bench yet. The slow corner is
@@ -69,14 +70,12 @@ what limits the ring are in the design notes and in `signoff/pending`; after
 the new floorplan most of a ring node's load is device charge, not wire.
 
 The drawn core alone (`signoff/ring_core.toml`) is DRC clean and LVS matched
-in run D, starts within 0.3 ns at every corner on the ring bench, and its
+in run E, starts within 0.3 ns at every corner on the ring bench, and its
 planted layout fault (two phase outputs of each odd restorer swapped) is
 caught by LVS. The planted circuit fault `no_kick` is caught by `kick_pair`
-in the same run. Run D took 35 minutes on 8 cores shared with the
-crossed-corner sweep, and 103 CPU-minutes for the whole CI as `.ci/run`
-prints it; its benches add up to 238 minutes of single-threaded runs
-(`tclsh benches/cpu_times.tcl`), which counts each bench's wall time while
-the machine was shared.
+in the same run. Run E took 12.5 minutes on 8 cores and 71.6 CPU-minutes for
+the whole CI as `.ci/run` prints it; its benches add up to 67 minutes of
+single-threaded runs (`tclsh benches/cpu_times.tcl`).
 
 ## Running it
 
