@@ -219,8 +219,8 @@ case.
        corner's supply (four runs instead of up to eight); ``spread`` trims
        inside one session per sample (18 CPU-minutes for ten, was 33); the
        highest code of ``range`` runs shorter, and DAC compliance moved to a
-       DC bench of its own. The CI run of the release took 24 minutes on 8
-       cores, and its benches add up to 148 minutes of single-threaded runs.
+       DC bench of its own. The release run (run E of the README) took
+       12.5 minutes on 8 cores and 71.6 CPU-minutes in all.
      - CPU time of each bench printed by ``.ci/run``; total in the README.
    * - FR7
      - Phase-noise estimate -68 dBc/Hz, dominated by 129 pA/rtHz of DAC

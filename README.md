@@ -191,6 +191,7 @@ Transmitter with Ring Oscillator Based ADPLL for IoT applications" (Section
 III): the phase count is halved to 16, because a 51 ps stage is out of reach at
 ss_cold within the DAC headroom; restorers are added, because the ring swings
 only to vring; the combiner windows are rescaled to the 16-phase grid and
-decoded once per branch from falling edges; a 5-bit delay trim sits on each
-data phase, because this process's matching at this power cannot hold the
-edge spread alone.
+each is built from two neighbouring restored phases, because the restored
+phases are short pulses at the top of the band; a 5-bit delay trim follows
+each data phase's inverter, because this process's matching at this power
+cannot hold the edge spread alone.
