@@ -297,60 +297,6 @@ other coupled the restorer's inputs to its internal nodes (0.24 to 0.79 fF).
 The coupling to the supplies did not move, because it scales with wire length
 (about 90 um a node), so halving it needs a new floorplan.
 
-Data phases runt at ss_cold behind the trim bank
-------------------------------------------------
-Once the redrawn core put more wire on the restorers' inner nodes (y and yb
-went from about 3.3 to 5.3 fF), their rising edges lagged further. At ss_cold
-and code (15,63) the restored phases were high for only 200 to 300 ps, and
-the trim bank on the data phases was about three times the load of any other
-phase. ph8 and ph12 then peaked at 0.81 V, the data inverter's output fell
-only to 0.30 V, and rf_out ran at half rate (range bench at ss_cold, 17
-rising edges where 32 were needed).
-
-The bank now sits on the data inverter's output (``data_b``), the full-swing
-node that drives the branch, so a restored phase carries only an inverter's
-gate. The inverter's PMOS drives the rising data edge that times rf_out, so
-together with the bank's unit it sets the step. Its NMOS went from 1.5 to
-3 um, because at ss_cold the data phase rises only about 20 ps before the
-hand-over phase falls, and with 1.5 um ``data_b`` fell late, stopped at
-0.14 V, and rf_out still ran at half rate. The unit went from 0.3/0.35 to
-0.36/0.35 um. The step shrinks as the bank fills (1.46 ps at code 1 and
-1.22 ps at code 31 on one path), because the slower data edge trips the
-branch gate earlier in its swing, so the unit was sized on the first steps.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure (extracted core)
-     - bank on the restored phase
-     - bank on data_b
-   * - largest trim step (trim_step, tt)
-     - 1.508 ps
-     - 1.491 ps
-   * - smallest and mean step
-     - 1.273 and 1.364 ps
-     - 1.127 and 1.326 ps
-   * - range of the smallest path
-     - 41.9 ps
-     - 40.9 ps
-   * - INL and DNL
-     - 0.34 and 0.11 LSB
-     - 0.56 and 0.15 LSB
-   * - rf_out at (15,63), ss_cold (range)
-     - half rate
-     - 2.363 GHz
-   * - main at tt, frequency and power
-     - 2.4405 GHz, 2.97 mW
-     - 2.4408 GHz, 3.03 mW
-
-These are single-bench runs on branch commit 9fbd748. At ss_cold and (15,63)
-the data phases now peak at 1.01 V (ph8, ph12) and 1.11 V (ph0, ph4), and
-``data_b`` swings fully. Ten mismatch samples trim to 0.57 to 1.20 ps from
-20.9 to 69.5 ps untrimmed (spread at tt), and four of them put one path at
-code 0 or 31, so the range is only just enough. With every trim code at 31,
-rf_out still runs at full rate at ss_cold and (15,63) but peaks at only
-0.91 V, because the longer data path shortens the node's high pulse.
-
 Ring nodes carry most of their load inside the stage
 -----------------------------------------------------
 A fourth attempt at the slow corner redrew the core's floorplan with the
@@ -429,6 +375,60 @@ rise. With the node edge now set by the data edge alone, the output moves
 0.10 LSB DNL (trim_step at tt, no mismatch, extracted core, branch commit
 181bc2d). Ten mismatch samples trim to 0.45 to 1.33 ps (spread bench at tt on
 the same state).
+
+Data phases runt at ss_cold behind the trim bank
+------------------------------------------------
+Once the redrawn core put more wire on the restorers' inner nodes (y and yb
+went from about 3.3 to 5.3 fF), their rising edges lagged further. At ss_cold
+and code (15,63) the restored phases were high for only 200 to 300 ps, and
+the trim bank on the data phases was about three times the load of any other
+phase. ph8 and ph12 then peaked at 0.81 V, the data inverter's output fell
+only to 0.30 V, and rf_out ran at half rate (range bench at ss_cold, 17
+rising edges where 32 were needed).
+
+The bank now sits on the data inverter's output (``data_b``), the full-swing
+node that drives the branch, so a restored phase carries only an inverter's
+gate. The inverter's PMOS drives the rising data edge that times rf_out, so
+together with the bank's unit it sets the step. Its NMOS went from 1.5 to
+3 um, because at ss_cold the data phase rises only about 20 ps before the
+hand-over phase falls, and with 1.5 um ``data_b`` fell late, stopped at
+0.14 V, and rf_out still ran at half rate. The unit went from 0.3/0.35 to
+0.36/0.35 um. The step shrinks as the bank fills (1.46 ps at code 1 and
+1.22 ps at code 31 on one path), because the slower data edge trips the
+branch gate earlier in its swing, so the unit was sized on the first steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (extracted core)
+     - bank on the restored phase
+     - bank on data_b
+   * - largest trim step (trim_step, tt)
+     - 1.508 ps
+     - 1.491 ps
+   * - smallest and mean step
+     - 1.273 and 1.364 ps
+     - 1.127 and 1.326 ps
+   * - range of the smallest path
+     - 41.9 ps
+     - 40.9 ps
+   * - INL and DNL
+     - 0.34 and 0.11 LSB
+     - 0.56 and 0.15 LSB
+   * - rf_out at (15,63), ss_cold (range)
+     - half rate
+     - 2.363 GHz
+   * - main at tt, frequency and power
+     - 2.4405 GHz, 2.97 mW
+     - 2.4408 GHz, 3.03 mW
+
+These are single-bench runs on branch commit 9fbd748. At ss_cold and (15,63)
+the data phases now peak at 1.01 V (ph8, ph12) and 1.11 V (ph0, ph4), and
+``data_b`` swings fully. Ten mismatch samples trim to 0.57 to 1.20 ps from
+20.9 to 69.5 ps untrimmed (spread at tt), and four of them put one path at
+code 0 or 31, so the range is only just enough. With every trim code at 31,
+rf_out still runs at full rate at ss_cold and (15,63) but peaks at only
+0.91 V, because the longer data path shortens the node's high pulse.
 
 Restorer edge error carried by its input NMOS
 ---------------------------------------------
