@@ -8,16 +8,8 @@ set boltzmann 1.380649e-23
 # steps below it, each read over 22 to 36 ns
 set raw [run_raw noise_run]
 set time [meas::vector $raw time]
-set level [expr {$env(SIGNOFF_VDD) / 2.0}]
-proc run_frequency {raw level} {
-    set edges [meas::crossings [meas::vector $raw time] [meas::vector $raw rf_out] $level -rise -after 22e-9]
-    if {[llength $edges] < 16} {
-        error "too few rf_out edges after 22 ns"
-    }
-    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
-}
-set f_before [run_frequency $raw $level]
-set f_after [run_frequency [run_raw noise_gain] $level]
+set f_before [output_frequency $raw 22e-9 16]
+set f_after [output_frequency [run_raw noise_gain] 22e-9 16]
 # the DAC copies at the DC point, held at the running vring
 set dc [run_raw noise_dc]
 set current [lindex [meas::vector $dc i(vhold)] 0]
