@@ -231,7 +231,11 @@ proc bar {y x devices} {
     }
     set xs [lsort -real $xs]
     set x0 [expr {[lindex $xs 0] - 0.15}]
-    set x1 [expr {max([lindex $xs end] + 0.15, $x0 + 0.75)}]
+    set x1 [expr {[lindex $xs end] + 0.15}]
+    if {$x1 - $x0 < 0.75} {
+        set x0 [expr {($x0 + $x1) / 2.0 - 0.375}]
+        set x1 [expr {$x0 + 0.75}]
+    }
     rect metal2 $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}]
     via via2 $x $y
     rect metal3 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
@@ -472,22 +476,63 @@ proc draw_stage {name kind} {
 }
 
 # DCVS restorer
-# Drawn with vss at the bottom and vdd at the top. Inputs arrive on Metal4 at
-# the bottom edge, in line with the stage outputs. Drains are joined by Metal2
-# bars within each row and tied across rows on Metal4; the outputs get a Via4
-# pad for the phase wires.
-set pin_out  10.25
-set pin_outb 12.25
+# Drawn mirror-symmetric about its centre line, with vss at the bottom and vdd
+# at the top: the in half (in, x, y, outb) on the right and the inb half
+# (inb, xb, yb, out) on the left. Each half runs from the centre outwards:
+# input-gated supply, cross-coupled load, first inverter, output inverter.
+# Inputs arrive on Metal4 at the bottom edge, in line with the stage outputs.
+# Drains are joined by Metal2 bars within each row and tied across rows on
+# Metal4; the outputs get a Via4 pad for the phase wires.
+#
+# x and xb must both cross the centre line to reach the other half's load and
+# keeper gates, which no mirror image can do on one layer. They cross in a
+# twist: x runs on the cross track left of the centre and on the own track
+# right of it, xb the other way round, and xb steps over x's Metal4 jog on a
+# track of its own. Both nets then carry the same length of each layer.
+set pin_out  0
+set pin_outb 0
+
+# device of KIND with its gate at X (p with its gate bar at the bottom, n at the top)
+proc centred {name type kind x y} {
+    global size
+    lassign $size($kind) w l nf
+    set x0 [expr {$x - [cell_width $kind $type] / 2.0}]
+    if {$type eq "p"} {
+        set d [device $name p $w $l $nf $x0 [expr {$y - 0.37}] bot]
+    } else {
+        set d [device $name n $w $l $nf $x0 [expr {$y - 0.18}] top [string match keeper* $kind]]
+    }
+    if {abs([gate_x $d] - $x) > 0.003} {
+        error "$name: gate at [gate_x $d] um, not $x um"
+    }
+    return $d
+}
+
+# strip index of device D, counted from the cell's centre line outwards
+proc outward {d i} {
+    set strips [dict get $d strips]
+    if {[lindex $strips 0] > $::cell_w / 2.0} {
+        return $i
+    }
+    return [expr {[llength $strips] - 1 - $i}]
+}
+
+proc outward_x {d i} {
+    return [lindex [dict get $d strips] [outward $d $i]]
+}
 
 proc draw_restorer {name} {
     global cell_w rest_h rest_well rest_via_y pin_outn pin_outp pin_out pin_outb size
     load $name
     cell_reset
     set w $cell_w
+    set c [expr {$w / 2.0}]
 
+    # From the bottom of the gate channel: the inputs, the cross-gate track,
+    # xb's step, the own track, y
     set n_y 1.1
     set mid_y [expr {$n_y + [tallest {in_n keeper_n first_n out_n}] + 0.6}]
-    set mid_top [channel mid $mid_y {in inb yb y x xb}]
+    set mid_top [channel mid $mid_y {{in inb} {x_cross xb_cross} xb_step {x xb} {y yb}}]
     set p_y [expr {$mid_top + 0.65}]
     set h [expr {$p_y + [tallest {supply_p load_p first_p out_p}] + 1.3}]
     set rest_h $h
@@ -500,86 +545,129 @@ proc draw_restorer {name} {
     set vdd_y [expr {$h - 0.68}]
     rect nwell 0 $rest_well $w $h
 
-    # p row: the yb and y inverters on the left, so that the input
-    # pair (ms2 on inb, ms1 on in) sits under the stage's output spines
-    lassign [row p bot $p_y 0.52 0 {mp3 first_p mp5 first_p}] mp3 mp5
-    set x0 [expr {[lindex [dict get $mp5 bb] 2] + 0.2}]
-    lassign [row p bot $p_y $x0 0 {ms2 supply_p mp2 load_p ms1 supply_p mp1 load_p mp4 out_p mp6 out_p}] ms2 mp2 ms1 mp1 mp4 mp6
-    set ::pin_outn [gate_x $ms2]
-    set ::pin_outp [gate_x $ms1]
-
-    # n row: each device at a fixed offset from its p partner
-    set nrow {}
-    foreach {dev kind_size partner shift} {mn3 first_n mp3 0.46 mn5 first_n mp5 0.28 mn2 in_n ms2 -0.02 mx2 keeper_n mp2 0.1 mn1 in_n ms1 0.17 mx1 keeper_n mp1 0.29 mn4 out_n mp4 0.35 mn6 out_n mp6 0.31} {
-        lassign [set ::size($kind_size)] dw dl dnf
-        set x [expr {[lindex [dict get [set $partner] bb] 0] + $shift}]
-        lappend nrow [device $dev n $dw $dl $dnf $x [expr {$n_y - 0.18}] top [string match mx* $dev]]
+    # Gate columns, as distances from the centre line. The p devices abut
+    # from 0.485 um out, which puts the input gates 1.2 um either side of the
+    # centre, under the stage's output spines. The keeper moves out far
+    # enough to clear the input pair, and its load rises in the same column.
+    set x 0.485
+    foreach kind {supply_p load_p first_p out_p} {
+        set width [cell_width $kind p]
+        set column($kind) [expr {$x + $width / 2.0}]
+        set x [expr {$x + $width}]
     }
-    lassign $nrow mn3 mn5 mn2 mx2 mn1 mx1 mn4 mn6
-    check_row $name $nrow
+    if {$x > $c} {error "$name: the p row is wider than the cell"}
+    set column(keeper_n) [expr {max($column(load_p), $column(supply_p) + ([cell_width in_n n] + [cell_width keeper_n n]) / 2.0 + 0.25)}]
 
-    # sources
-    foreach {d i} [list $ms2 0 $ms1 0 $mp3 0 $mp5 0 $mp4 0 $mp4 2 $mp6 0 $mp6 2] {
-        strip $d $i $vdd_y
+    # devices, the in half (sign 1) and its mirror image (sign -1)
+    foreach side {1 -1} suffix {1 2} {
+        set col_in [expr {$c + $side * $column(supply_p)}]
+        set col_load [expr {$c + $side * $column(load_p)}]
+        set col_first [expr {$c + $side * $column(first_p)}]
+        set col_out [expr {$c + $side * $column(out_p)}]
+        set col_keeper [expr {$c + $side * $column(keeper_n)}]
+        set dev(ms$suffix) [centred ms$suffix p supply_p $col_in $p_y]
+        set dev(ml$suffix) [centred ml$suffix p load_p $col_load $p_y]
+        set dev(mf$suffix) [centred mf$suffix p first_p $col_first $p_y]
+        set dev(mo$suffix) [centred mo$suffix p out_p $col_out $p_y]
+        set dev(ni$suffix) [centred ni$suffix n in_n $col_in $n_y]
+        set dev(nk$suffix) [centred nk$suffix n keeper_n $col_keeper $n_y]
+        set dev(nf$suffix) [centred nf$suffix n first_n $col_first $n_y]
+        set dev(no$suffix) [centred no$suffix n out_n $col_out $n_y]
     }
-    foreach {d i} [list $mn2 0 $mn2 2 $mx2 1 $mn1 0 $mn1 2 $mx1 1 $mn3 0 $mn5 0 $mn4 0 $mn4 2 $mn6 0 $mn6 2] {
-        strip $d $i $vss_y
+    check_row $name [lmap k {ni1 nk1 nf1 no1 ni2 nk2 nf2 no2} {set dev($k)}]
+    set pin_outn [gate_x $dev(ms2)]
+    set pin_outp [gate_x $dev(ms1)]
+
+    # nets of each half: in, x (its drain node), the other half's drain node,
+    # y and the output; the first inverter's output spine sits on its drains
+    foreach suffix {1 2} in {in inb} x {x xb} other {xb x} y {y yb} out {outb out} {
+        set ms $dev(ms$suffix)
+        set ml $dev(ml$suffix)
+        set mf $dev(mf$suffix)
+        set mo $dev(mo$suffix)
+        set ni $dev(ni$suffix)
+        set nk $dev(nk$suffix)
+        set nf $dev(nf$suffix)
+        set no $dev(no$suffix)
+
+        # sources
+        foreach {d i} [list $ms 0 $mf 0 $mo 0 $mo 2] {strip $d [outward $d $i] $vdd_y}
+        foreach {d i} [list $ni 0 $ni 2 $nk 1 $nf 0 $no 0 $no 2] {strip $d [outward $d $i] $vss_y}
+
+        # series node of the load stack, bridged in Metal1 above the p row
+        set xa [outward_x $ms 1]
+        set xb [outward_x $ml 0]
+        set yc [expr {max([dict get $ms sy1], [dict get $ml sy1])}]
+        rect metal1 [expr {$xa - 0.13}] [expr {$yc - 0.2}] [expr {$xa + 0.13}] [expr {$yc + 0.4}]
+        rect metal1 [expr {$xb - 0.13}] [expr {$yc - 0.2}] [expr {$xb + 0.13}] [expr {$yc + 0.4}]
+        rect metal1 [expr {min($xa, $xb) - 0.13}] [expr {$yc + 0.14}] [expr {max($xa, $xb) + 0.13}] [expr {$yc + 0.4}]
+
+        # drains: one bar per net in each row, tied on Metal4
+        set nbar [expr {$n_y + 0.1}]
+        set pbar [expr {$p_y + 0.3}]
+        set spine_x [outward_x $nk 0]
+        bar $nbar $spine_x [list $ni 1 $nk [outward $nk 0]]
+        bar $pbar $spine_x [list $ml [outward $ml 1]]
+        spine $x $spine_x [expr {$nbar - 0.4}] [expr {$pbar + 0.4}]
+        set spine_y [outward_x $mf 1]
+        bar $nbar $spine_y [list $nf [outward $nf 1]]
+        bar $pbar $spine_y [list $mf [outward $mf 1]]
+        spine $y $spine_y [expr {$nbar - 0.4}] [expr {$pbar + 0.4}]
+        set spine_out [expr {[gate_x $mo] + 0.5 * ([outward_x $mo 2] - [gate_x $mo])}]
+        bar $nbar $spine_out [list $no 1]
+        bar $pbar $spine_out [list $mo 1]
+        spine $out $spine_out [expr {$nbar - 0.4}] [expr {$pbar + 0.4}]
+        if {$out eq "out"} {
+            set pin_out $spine_out
+        } else {
+            set pin_outb $spine_out
+        }
+
+        # gates; the cross-coupled pair lands on the cross track. The output
+        # inverter's gates rise over its inner finger, off the output spine.
+        set col_keeper [gate_x $nk]
+        set col_y [expr {([outward_x $mo 0] + [outward_x $mo 1]) / 2.0}]
+        gate $ms $in mid
+        gate $ni $in mid @[gate_x $ms]
+        gate $nk ${other}_cross mid
+        gate $ml ${other}_cross mid @$col_keeper
+        gate $mf $x mid
+        gate $nf $x mid @[gate_x $mf]
+        gate $mo $y mid @$col_y
+        gate $no $y mid @$col_y
+
+        # input spine from the bottom edge, its track centred on it
+        set col_in [gate_x $ms]
+        spine $in $col_in 0 [expr {[track_y mid $in] + 0.15}]
+        hit mid $in [expr {$col_in - 0.25}]
+        hit mid $in [expr {$col_in + 0.25}]
+
+        # output pad for the phase wire
+        via via4 $spine_out $rest_via_y
+        rect metal5 [expr {$spine_out - 0.1}] [expr {$rest_via_y - 0.4}] [expr {$spine_out + 0.1}] [expr {$rest_via_y + 0.4}]
     }
 
-    # series nodes of the load stacks, bridged in Metal1 above the p row
-    foreach {a b} [list $ms2 $mp2 $ms1 $mp1] {
-        set xa [lindex [dict get $a strips] 1]
-        set xb [lindex [dict get $b strips] 0]
-        # A supply PMOS narrower than its load would bring the bridge within
-        # M1.b of its own gate pad, so the bridge sits at the taller contacts.
-        set y [expr {max([dict get $a sy1], [dict get $b sy1])}]
-        rect metal1 [expr {$xa - 0.13}] [expr {$y - 0.2}] [expr {$xa + 0.13}] [expr {$y + 0.4}]
-        rect metal1 [expr {$xb - 0.13}] [expr {$y - 0.2}] [expr {$xb + 0.13}] [expr {$y + 0.4}]
-        rect metal1 [expr {$xa - 0.13}] [expr {$y + 0.14}] [expr {$xb + 0.13}] [expr {$y + 0.4}]
+    # the twist on the centre line
+    set step 0.55
+    set y_cross [track_y mid x_cross]
+    set y_step [track_y mid xb_step]
+    set y_own [track_y mid x]
+    foreach {net x y0 y1} [list x $c $y_cross $y_own \
+            xb [expr {$c - $step}] $y_step $y_own \
+            xb [expr {$c + $step}] $y_cross $y_step] {
+        set ya [expr {min($y0, $y1) - 0.15}]
+        set yb [expr {max($y0, $y1) + 0.15}]
+        rect metal4 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
+        lappend ::m4 [list $x $ya $yb $net]
+        via via3 $x $y0
+        via via3 $x $y1
     }
-
-    # drains: one bar per net in each row, tied on Metal4 at the net's x
-    set spine_x [list xb [lindex [dict get $mx2 strips] 0] x [lindex [dict get $mx1 strips] 0] \
-        yb [lindex [dict get $mp3 strips] 1] y [lindex [dict get $mp5 strips] 1] out $pin_out outb $pin_outb]
-    set nbar [expr {$n_y + 0.1}]
-    set pbar [expr {$p_y + 0.3}]
-    foreach {net ndrains pdrains} [list \
-            xb [list $mn2 1 $mx2 0] [list $mp2 1] \
-            x [list $mn1 1 $mx1 0] [list $mp1 1] \
-            yb [list $mn3 1] [list $mp3 1] \
-            y [list $mn5 1] [list $mp5 1] \
-            out [list $mn4 1] [list $mp4 1] \
-            outb [list $mn6 1] [list $mp6 1]] {
-        set x [dict get $spine_x $net]
-        bar $nbar $x $ndrains
-        bar $pbar $x $pdrains
-        spine $net $x [expr {$nbar - 0.4}] [expr {$pbar + 0.4}]
-    }
-
-    gate $ms2 inb mid
-    gate $mp2 x mid @[gate_x $mx2]
-    gate $ms1 in mid
-    gate $mp1 xb mid @[gate_x $mx1]
-    gate $mp3 xb mid
-    gate $mp5 x mid
-    gate $mp4 yb mid
-    gate $mp6 y mid
-    gate $mn2 inb mid @[gate_x $ms2]
-    gate $mx2 x mid
-    gate $mn1 in mid @[gate_x $ms1]
-    gate $mx1 xb mid
-    gate $mn3 xb mid @[gate_x $mp3]
-    gate $mn5 x mid @[gate_x $mp5]
-    gate $mn4 yb mid @[gate_x $mp4]
-    gate $mn6 y mid @[gate_x $mp6]
-
-    # inputs, and the pads of the phase wires
-    spine inb $pin_outn 0 [expr {[track_y mid inb] + 0.15}]
-    spine in $pin_outp 0 [expr {[track_y mid in] + 0.15}]
-    foreach x [list $pin_out $pin_outb] {
-        via via4 $x $rest_via_y
-        rect metal5 [expr {$x - 0.1}] [expr {$rest_via_y - 0.4}] [expr {$x + 0.1}] [expr {$rest_via_y + 0.4}]
-    }
+    hit mid x_cross $c
+    hit mid x $c
+    hit mid xb [expr {$c - $step}]
+    hit mid xb_step [expr {$c - $step}]
+    hit mid xb_step [expr {$c + $step}]
+    hit mid xb_cross [expr {$c + $step}]
 
     check_risers $name
     draw_tracks
@@ -838,11 +926,19 @@ proc draw_core {} {
     label_at vss metal1 0 [expr {$hr - 0.6}] 0.4 [expr {$hr + 0.6}]
 
     # phase outputs: all the same length to the top edge. Bottom-row wires
-    # rise straight with one jog; top-row wires first fold down to the middle
-    # of the core, which adds the height between the two restorer rows.
+    # rise to just above their restorer and move in to their riser; top-row
+    # wires first fold down to the middle of the core, then move in to a
+    # riser of their own, so both wires of a restorer stay mirror images
+    # within their column. The fold height makes the lengths equal.
+    # The risers keep 1.2 um from each other and about 0.8 um from the
+    # stages' Metal4, because a phase wire over a ring node slows the ring.
+    set c [expr {$w / 2.0}]
+    set pad [expr {$pin_outb - $c}]
+    set riser_top 3.8
+    set riser_bottom 2.6
     set yb_via [expr {$hr - $rest_via_y}]
     set yt_via [expr {$yt0 + $rest_via_y}]
-    set ymid [expr {($yb_via + $yt_via) / 2.0}]
+    set ymid [expr {($yb_via + $yt_via + ($pad - $riser_top) - ($pad - $riser_bottom)) / 2.0}]
     set phase_wires {}
     for {set k 0} {$k < 8} {incr k} {
         # the restorer's in meets the stage's outp, which is p(k+8) on odd stages
@@ -850,11 +946,15 @@ proc draw_core {} {
         foreach {offset name} [list $pin_out [expr {$odd ? $k + 8 : $k}] $pin_outb [expr {$odd ? $k : $k + 8}]] {
             if {$k < 4} {
                 set x [expr {($k + 1) * $w + $w - $offset}]
-                set path [list [list $x $yt_via] [list $x $ymid] [list [expr {$x + 1.0}] $ymid] [list [expr {$x + 1.0}] $ye]]
+                set centre [expr {($k + 1.5) * $w}]
+                set xr [expr {$centre + ($x < $centre ? -$riser_top : $riser_top)}]
+                set path [list [list $x $yt_via] [list $x $ymid] [list $xr $ymid] [list $xr $ye]]
             } else {
                 set x [expr {(8 - $k) * $w + $offset}]
+                set centre [expr {(8.5 - $k) * $w}]
+                set xr [expr {$centre + ($x < $centre ? -$riser_bottom : $riser_bottom)}]
                 set ya [expr {$yb_via + 1.0}]
-                set path [list [list $x $yb_via] [list $x $ya] [list [expr {$x - 1.0}] $ya] [list [expr {$x - 1.0}] $ye]]
+                set path [list [list $x $yb_via] [list $x $ya] [list $xr $ya] [list $xr $ye]]
             }
             set len [metal_path metal5 0.3 $path]
             lappend phase_wires [list ph$name $len]
