@@ -232,9 +232,12 @@ proc bar {y x devices} {
     set xs [lsort -real $xs]
     set x0 [expr {[lindex $xs 0] - 0.15}]
     set x1 [expr {[lindex $xs end] + 0.15}]
+    # short bars grow about their middle, rounded outwards to the grid so
+    # that mirrored bars stay mirror images
     if {$x1 - $x0 < 0.75} {
-        set x0 [expr {($x0 + $x1) / 2.0 - 0.375}]
-        set x1 [expr {$x0 + 0.75}]
+        set middle [expr {($x0 + $x1) / 2.0}]
+        set x0 [expr {floor(($middle - 0.375) * 200.0 + 1e-6) / 200.0}]
+        set x1 [expr {ceil(($middle + 0.375) * 200.0 - 1e-6) / 200.0}]
     }
     rect metal2 $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}]
     via via2 $x $y

@@ -1,4 +1,4 @@
-# ring: start-up time, ring frequency and vring of the core alone
+# ring: start-up time, ring frequency, vring and restored-phase skew of the core alone
 source [file join [file dirname [info script]] common.tcl]
 
 set raw [run_raw ring]
