@@ -328,25 +328,6 @@ proc tallest {kinds} {
     return [tcl::mathfunc::max {*}[lmap k $kinds {lindex $size($k) 0}]]
 }
 
-# place devices of one row from x0, bottom-aligned at Y, gap between them
-proc row {type gate y x0 gap specs} {
-    global size
-    set out {}
-    set x $x0
-    foreach {name kind} $specs {
-        lassign $size($kind) w l nf
-        if {$gate eq "top"} {
-            set by [expr {$y - ($type eq "p" ? 0.31 : 0.18)}]
-        } else {
-            set by [expr {$y - 0.37}]
-        }
-        set d [device $name $type $w $l $nf $x $by $gate]
-        lappend out $d
-        set x [expr {[lindex [dict get $d bb] 2] + $gap}]
-    }
-    return $out
-}
-
 # Stop when two devices of a row come closer than Activ spacing (after a size change)
 proc check_row {what devices} {
     set boxes [lsort -real -index 0 [lmap d $devices {dict get $d bb}]]
@@ -552,13 +533,13 @@ proc draw_restorer {name} {
     # from 0.485 um out, which puts the input gates 1.2 um either side of the
     # centre, under the stage's output spines. The keeper moves out far
     # enough to clear the input pair, and its load rises in the same column.
-    set x 0.485
+    set reach 0.485
     foreach kind {supply_p load_p first_p out_p} {
         set width [cell_width $kind p]
-        set column($kind) [expr {$x + $width / 2.0}]
-        set x [expr {$x + $width}]
+        set column($kind) [expr {$reach + $width / 2.0}]
+        set reach [expr {$reach + $width}]
     }
-    if {$x > $c} {error "$name: the p row is wider than the cell"}
+    if {$reach > $c} {error "$name: the p row is wider than the cell"}
     set column(keeper_n) [expr {max($column(load_p), $column(supply_p) + ([cell_width in_n n] + [cell_width keeper_n n]) / 2.0 + 0.25)}]
 
     # devices, the in half (sign 1) and its mirror image (sign -1)
