@@ -495,3 +495,66 @@ ss_cold, so seven periods from 24 ns need up to about 44 ns. The disable moved
 to 45 ns and the second enable to 46 ns, with the record 6 ns longer. The row
 then reads 2.64, 1.22 and 0.75 ns at tt, ss_cold and ff_hot (single startup
 runs on the final netlists).
+
+Restorers drawn asymmetric
+--------------------------
+The first drawn restorer put both first inverters at one end of its rows and
+both output inverters at the other, with the input pair in between. One DCVS
+node (x) therefore carried 0.62 to 0.65 fF more wire than its twin (xb), and
+one output-stage node 0.74 to 0.79 fF more. Without mismatch, complementary
+phases fell 11 to 22 ps away from eight steps apart, the falling edges of the
+data phases spread 32 to 38 ps, and the rising edges carried a 36 to 38 ps
+offset between data paths that the edge trim had to cancel (review cases CR2
+to CR4).
+
+Each restorer is now drawn mirror-symmetric about its centre line. The in
+half (in, x, y, outb) is on the right and its mirror image on the left, each
+holding from the centre outwards the input-gated supply, the cross-coupled
+load, the first inverter and the output inverter. The input gates sit 1.2 um
+either side of the centre line, so the stage's output spines still drop
+straight onto them. x and xb must both reach the other half's gates, which a
+mirror image cannot do on one layer, so they cross in a twist at the centre
+line where each carries the same length of each metal. Short drain bars grow
+about their middle, so mirrored bars stay mirror images.
+
+The ring bench now prints the largest offset of any restored phase's rising
+edge, falling edge and pulse centre from a 16-step grid fitted to all of
+them, without mismatch, and the first two became project rows of the ring
+core (at most 12 ps). Figures from ``signoff sim`` and ``signoff run`` of the
+ring core's configuration, extracted core, before (commit 84868e1) and after
+(commit 077e583):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - largest twin difference, x/xb and y/yb
+     - 0.65 and 0.79 fF
+     - 0.017 and 0.013 fF
+   * - rise, fall and centre skew at tt
+     - 18.7, 19.0, 15.7 ps
+     - 7.2, 7.7, 3.6 ps
+   * - rise, fall and centre skew at ss_cold
+     - 42.7, 21.4, 27.4 ps
+     - 9.3, 8.9, 4.9 ps
+   * - rise, fall and centre skew at ff_hot
+     - 6.3, 21.4, 11.5 ps
+     - 8.5, 7.9, 5.9 ps
+   * - ring alone at ss_cold on 455 uA
+     - 595.1 MHz
+     - 596.1 MHz
+   * - DCO at (15,63), ss_cold (range bench)
+     - 2.363 GHz
+     - 2.367 GHz
+
+What is left comes after the ring's pair crossings, which sit within 1.0 ps
+of the grid. Each stage's outn node carries 0.5 to 0.75 fF more wire than its
+outp node (stage 7 the other way, by 1.0 fF), and the restorer reacts to its
+single-ended inputs near vring, so the pulse widths of a pair split by a few
+ps. The phases of the two end columns differ by up to 0.42 fF because one
+side faces a dummy column; a vss wire standing in for the missing neighbour
+did not move the skew, so it was left out. The ff_hot rising skew grew from
+6.3 to 8.5 ps, because in the old drawing two errors happened to cancel there.
+The DCO runs about 0.3% faster at the same code, so the main code moved.
