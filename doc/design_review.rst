@@ -375,3 +375,92 @@ was judged on a netlist that differs from the one committed.
      - minor
      - Widen the NOR's data NMOS and the NAND's closing PMOS. Not done.
      - Listed in ``signoff/pending``.
+
+Review of the edge-path changes
+-------------------------------
+
+Three changes answered CR1 to CR7: the restorers drawn mirror-symmetric, six
+trim bits a data path with a procedure that places its slots from the pins,
+and a combiner whose branches are gated by windows only, with ro_clk
+buffered. One reviewer read the requirements, the plan and these changes while
+the second and third were being built, and ran single-corner transients of
+the present core, of each change and of a netlist that joined the last two
+by hand, without mismatch except where a seed is named. The table gives the
+cases as found; the fix column says what was then done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - The node's high pulse runs from the data edge to the fall of the
+       closing window two steps later, and the bank delays the data edge by
+       its whole code. At ss_cold and (15,63) the joined netlist drops a
+       path's edge with that path at code 63 and stops with every path at
+       63 (every path at 48 leaves 3 of 14 edges). A mismatch sample at tt
+       already asks for code 54 on one path.
+     - blocker
+     - Take the bank's mid-code delay out of the pulse, with a matched delay
+       on each closing window, or trim about a zero-delay mid code.
+     - ``range`` at ss_cold with the codes at 0, mid and 63.
+   * - SR2
+     - Falling rf_out edges are timed by the restored falls of ph2, ph6,
+       ph10 and ph14, which carry the same restorer error as the data
+       phases, and are neither trimmed nor measured under mismatch. On four
+       seeds at tt the pulse centres spread 11 to 32 ps with the rising edges
+       trimmed perfectly, an estimated fRF/4 spur of -26 to -31 dBc against
+       the -34 dBc that the edge-spread row stands for.
+     - blocker
+     - Trim the hand-over edges too (a bank on each window output, both edge
+       sets measured and set from the pins), or derive both node edges from
+       the data edge.
+     - ``spread`` printing the falling-interval spread and the spur estimate
+       on the same ten samples.
+   * - SR3
+     - The six-bit bank spans about 53 ps at tt (0.84 ps mean step), about
+       +-2.7 sigma, and less on fast parts. The procedure keeps its common
+       target within one step of the mean delay, so edge errors of (+30,
+       -10, -10, -10) ps clamp one path at code 0 where a later target fits
+       every path.
+     - major
+     - Aim the target at the middle of what every path can reach, and size
+       the range for the fastest process once SR1 is fixed.
+     - A tcltest case for the target choice; spread at ff_hot.
+   * - SR4
+     - The record over supply keeps the codes of three seeds, mostly within
+       one sigma, so a sample whose restorer error does not scale with the
+       bank's step is not seen.
+     - major
+     - Record the seeds with the largest code moves.
+     - ``make trim_temperature``.
+   * - SR5
+     - The procedure waits for two periods to agree within 0.1 ps, which a
+       tester with about 0.9 ps of edge jitter never gives.
+     - minor
+     - Average each reading over at least 400 ring periods on the tester;
+       keep the agreement for simulation.
+     - A tcltest case with seeded jitter.
+   * - SR6
+     - The ring-core fall-skew row does not guard rf_out's falling
+       intervals, which spread 11.8 ps at tt without mismatch.
+     - minor
+     - A figure for the falling-interval spread without mismatch.
+     - ``main`` at tt.
+   * - SR7
+     - The two branches did not join: the trim record's cell list named a
+       leaf that the combiner removed, and both changed the same port lines.
+     - minor
+     - Joined by hand; cell lists checked by ``signoff validate``.
+     - The release run.
+   * - SR8
+     - The closing window and the stop lead the data edge by margin, not by
+       construction (70 to 143 ps at ss_cold and (15,63)), and no bench
+       prints those leads.
+     - minor
+     - Print the smallest lead and bound it.
+     - ``range``, ``make skewed``.
