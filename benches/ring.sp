@@ -5,12 +5,13 @@
 * The combiner's leaves come straight from their netlists, because a cell
 * listed in the core's own configuration must have a layout.
 .include ../build/xschem/window_gate.spice
+.include ../build/xschem/stop_gate.spice
 .include ../build/xschem/data_delay.spice
 .include ../build/xschem/tristate_branch.spice
 .include ../build/xschem/trim_bank.spice
-.include ../build/xschem/phase_load.spice
 .include ../build/xschem/comb_sense.spice
 .include ../build/xschem/comb_drive.spice
+.include ../build/xschem/clock_buffer.spice
 .param i_ring=250u r_ring=40k t_enable=5n
 
 vsupply vdd 0 {vdd}
@@ -35,6 +36,13 @@ vtrim_high trim_high 0 {vdd}
 xcombiner vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + 0 0 0 0 trim_high 0 0 0 0 trim_high 0 0 0 0 trim_high 0 0 0 0 trim_high
 + comb edge_combiner
+
+* the top level's ro_clk buffer and its dummies, route on ro_clk
+xclock vdd 0 ph1 ro_clk clock_buffer
+xclock5 vdd 0 ph5 clock_dummy5 clock_buffer
+xclock9 vdd 0 ph9 clock_dummy9 clock_buffer
+xclock13 vdd 0 ph13 clock_dummy13 clock_buffer
+cro_clk ro_clk 0 60f
 
 .tran 5p 25n
 .control

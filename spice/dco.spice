@@ -8,12 +8,20 @@ xbias vdd vss iref vbp vbc dco_bias
 xdac vdd vss vbp vbc en coarse0 coarse1 coarse2 coarse3
 + medium0 medium1 medium2 medium3 medium4 medium5 vring dco_dac
 
-* ro_clk is restored phase 1
-xcore vdd vss vring en ph0 ro_clk ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ring_core
-xcombiner vdd vss ph0 ro_clk ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
+xcore vdd vss vring en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ring_core
+xcombiner vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19
 + comb edge_combiner
 xbuffer vdd vss comb rf_out rf_buffer
+
+* ro_clk buffered from ph1
+* An unbuffered ph1 is high for only 226 ps at ss_cold and cannot swing its
+* route. Dummies on ph5, ph9 and ph13, the other phases that open a window,
+* keep the four loaded alike.
+xclock vdd vss ph1 ro_clk clock_buffer
+xclock5 vdd vss ph5 clock_dummy5 clock_buffer
+xclock9 vdd vss ph9 clock_dummy9 clock_buffer
+xclock13 vdd vss ph13 clock_dummy13 clock_buffer
 
 * estimated wire loads
 * The filtered bias lines run about 100 um to the DAC, vring about 60 um
@@ -22,4 +30,5 @@ xwbp vbp vss cparasitic c=15f
 xwbc vbc vss cparasitic c=15f
 xwring vring vss cparasitic c=10f
 xwcomb comb vss cparasitic c=5f
+xwro_clk ro_clk vss cparasitic c=60f
 .ends dco

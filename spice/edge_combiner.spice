@@ -17,20 +17,33 @@ xwindow14 vdd vss ph13 ph14 window14 window_gate
 * The trim bank sits on each inverter's output, not on the restored phase. A
 * bank on the phase slowed its restorer's rising edge until, at ss_cold and
 * the top code, ph8 and ph12 peaked at 0.81 V and the inverter's output fell
-* only to 0.30 V. Every restored phase now carries one inverter's gate load.
+* only to 0.30 V. Every restored phase carries one input of about the same
+* gate load: a data inverter, a window input or a stop gate. ph1, ph5, ph9
+* and ph13 also drive a clock buffer in the top level.
 xdelay0 vdd vss ph8  data_b0 data_delay
 xdelay1 vdd vss ph12 data_b1 data_delay
 xdelay2 vdd vss ph0  data_b2 data_delay
 xdelay3 vdd vss ph4  data_b3 data_delay
 
+* stops on the spare phases
+* stop(k) is low while ph(k) is high and rises three gates after ph(k)
+* falls, which puts it after the hand-over one step earlier and before the
+* data edge one step later. A data phase is high for only about two steps at
+* ss_cold and the top of the band and can rise after that hand-over, so the
+* branch's pull-down opens on the stop being low as well as on the data phase.
+xstop3  vdd vss ph3  stop3  stop_gate
+xstop7  vdd vss ph7  stop7  stop_gate
+xstop11 vdd vss ph11 stop11 stop_gate
+xstop15 vdd vss ph15 stop15 stop_gate
+
 * branches
-* Branch j pulls the node low from the hand-over at ph(4j+6) until its data
-* phase ph(4j+8) falls, and then high until the hand-over at ph(4j+10). Both
-* node edges pass two gates after their phase edge.
-xbranch0 vdd vss data_b0 window10 window6  node tristate_branch
-xbranch1 vdd vss data_b1 window14 window10 node tristate_branch
-xbranch2 vdd vss data_b2 window2  window14 node tristate_branch
-xbranch3 vdd vss data_b3 window6  window2  node tristate_branch
+* Branch j pulls the node low from the hand-over at ph(4j+6) to the fall of
+* its data phase ph(4j+8), and then high until the hand-over at ph(4j+10).
+* Both node edges pass two gates after their phase edge.
+xbranch0 vdd vss data_b0 window10 window6  stop7  node tristate_branch
+xbranch1 vdd vss data_b1 window14 window10 stop11 node tristate_branch
+xbranch2 vdd vss data_b2 window2  window14 stop15 node tristate_branch
+xbranch3 vdd vss data_b3 window6  window2  stop3  node tristate_branch
 
 * output inverters
 Xsense vdd vss node node_b comb_sense
@@ -42,12 +55,6 @@ Xtrim0 vdd vss data_b2 trim0 trim1 trim2 trim3 trim4 trim_bank
 Xtrim4 vdd vss data_b3 trim5 trim6 trim7 trim8 trim9 trim_bank
 Xtrim8 vdd vss data_b0 trim10 trim11 trim12 trim13 trim14 trim_bank
 Xtrim12 vdd vss data_b1 trim15 trim16 trim17 trim18 trim19 trim_bank
-
-* unused phases, loaded like the others
-Xspare3 vdd vss ph3 phase_load
-Xspare7 vdd vss ph7 phase_load
-Xspare11 vdd vss ph11 phase_load
-Xspare15 vdd vss ph15 phase_load
 
 * estimated wire loads
 XCph0 ph0 vss cparasitic C=4f
@@ -75,5 +82,9 @@ XCwindow2 window2 vss cparasitic C=3f
 XCwindow6 window6 vss cparasitic C=3f
 XCwindow10 window10 vss cparasitic C=3f
 XCwindow14 window14 vss cparasitic C=3f
+XCstop3 stop3 vss cparasitic C=2f
+XCstop7 stop7 vss cparasitic C=2f
+XCstop11 stop11 vss cparasitic C=2f
+XCstop15 stop15 vss cparasitic C=2f
 
 .ends edge_combiner
