@@ -26,8 +26,13 @@ test: all
 skewed: all
 	tclsh benches/skewed.tcl
 
+# The record runs as a command bench of a private configuration, one run at a time
 trim_temperature: all
-	tclsh benches/trim_temperature.tcl
+	@mkdir -p build/trim_temperature
+	sed '1a name = "trim_temperature"' signoff/dco.toml > build/trim_temperature/dco.toml
+	echo >> build/trim_temperature/dco.toml
+	cat benches/trim_temperature.toml >> build/trim_temperature/dco.toml
+	signoff sim -j 1 --out build/trim_temperature/signoff build/trim_temperature/dco.toml trim_temperature
 
 clean:
 	rm -rf build

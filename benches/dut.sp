@@ -7,7 +7,7 @@
 
 xdut vdd 0 iref en coarse0 coarse1 coarse2 coarse3
 + medium0 medium1 medium2 medium3 medium4 medium5
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23
 + rf_out ro_clk dco
 
 * eight SC-PA slice inputs and about 20 um of wire on rf_out

@@ -30,10 +30,10 @@ ren en_drive en 1k
 
 xcore vdd 0 vring en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ring_core
 
-* the combiner's inputs as the phase loads, trims at mid code 16
+* the combiner's inputs as the phase loads, trims at mid code 32
 vtrim_high trim_high 0 {vdd}
 xcombiner vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
-+ 0 0 0 0 trim_high 0 0 0 0 trim_high 0 0 0 0 trim_high 0 0 0 0 trim_high
++ 0 0 0 0 0 trim_high 0 0 0 0 0 trim_high 0 0 0 0 0 trim_high 0 0 0 0 0 trim_high
 + comb edge_combiner
 
 .tran 5p 25n

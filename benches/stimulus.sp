@@ -2,7 +2,7 @@
 * Codes and trims are .params so that a multi-run bench changes only source
 * values, which keeps one mismatch sample across its runs. A bench that steps
 * the code sets the second and third codes and their times.
-.param coarse_code=8 medium_code=32 trim_code0=16 trim_code4=16 trim_code8=16 trim_code12=16
+.param coarse_code=8 medium_code=32 trim_code0=32 trim_code4=32 trim_code8=32 trim_code12=32
 .param coarse_code1=0 medium_code1=0 coarse_code2=0 medium_code2=0 t_code1=1 t_code2=2
 .param t_enable=10n t_disable=1 t_reenable=2
 .param supply_start=1 t_ramp=1p en_start=1 vring_start=0.6
@@ -64,21 +64,25 @@ vt1 t1_drive 0 {vdd*bit(trim_code0, 2)}
 vt2 t2_drive 0 {vdd*bit(trim_code0, 4)}
 vt3 t3_drive 0 {vdd*bit(trim_code0, 8)}
 vt4 t4_drive 0 {vdd*bit(trim_code0, 16)}
-vt5 t5_drive 0 {vdd*bit(trim_code4, 1)}
-vt6 t6_drive 0 {vdd*bit(trim_code4, 2)}
-vt7 t7_drive 0 {vdd*bit(trim_code4, 4)}
-vt8 t8_drive 0 {vdd*bit(trim_code4, 8)}
-vt9 t9_drive 0 {vdd*bit(trim_code4, 16)}
-vt10 t10_drive 0 {vdd*bit(trim_code8, 1)}
-vt11 t11_drive 0 {vdd*bit(trim_code8, 2)}
-vt12 t12_drive 0 {vdd*bit(trim_code8, 4)}
-vt13 t13_drive 0 {vdd*bit(trim_code8, 8)}
-vt14 t14_drive 0 {vdd*bit(trim_code8, 16)}
-vt15 t15_drive 0 {vdd*bit(trim_code12, 1)}
-vt16 t16_drive 0 {vdd*bit(trim_code12, 2)}
-vt17 t17_drive 0 {vdd*bit(trim_code12, 4)}
-vt18 t18_drive 0 {vdd*bit(trim_code12, 8)}
-vt19 t19_drive 0 {vdd*bit(trim_code12, 16)}
+vt5 t5_drive 0 {vdd*bit(trim_code0, 32)}
+vt6 t6_drive 0 {vdd*bit(trim_code4, 1)}
+vt7 t7_drive 0 {vdd*bit(trim_code4, 2)}
+vt8 t8_drive 0 {vdd*bit(trim_code4, 4)}
+vt9 t9_drive 0 {vdd*bit(trim_code4, 8)}
+vt10 t10_drive 0 {vdd*bit(trim_code4, 16)}
+vt11 t11_drive 0 {vdd*bit(trim_code4, 32)}
+vt12 t12_drive 0 {vdd*bit(trim_code8, 1)}
+vt13 t13_drive 0 {vdd*bit(trim_code8, 2)}
+vt14 t14_drive 0 {vdd*bit(trim_code8, 4)}
+vt15 t15_drive 0 {vdd*bit(trim_code8, 8)}
+vt16 t16_drive 0 {vdd*bit(trim_code8, 16)}
+vt17 t17_drive 0 {vdd*bit(trim_code8, 32)}
+vt18 t18_drive 0 {vdd*bit(trim_code12, 1)}
+vt19 t19_drive 0 {vdd*bit(trim_code12, 2)}
+vt20 t20_drive 0 {vdd*bit(trim_code12, 4)}
+vt21 t21_drive 0 {vdd*bit(trim_code12, 8)}
+vt22 t22_drive 0 {vdd*bit(trim_code12, 16)}
+vt23 t23_drive 0 {vdd*bit(trim_code12, 32)}
 rt0 t0_drive trim0 1k
 rt1 t1_drive trim1 1k
 rt2 t2_drive trim2 1k
@@ -99,3 +103,7 @@ rt16 t16_drive trim16 1k
 rt17 t17_drive trim17 1k
 rt18 t18_drive trim18 1k
 rt19 t19_drive trim19 1k
+rt20 t20_drive trim20 1k
+rt21 t21_drive trim21 1k
+rt22 t22_drive trim22 1k
+rt23 t23_drive trim23 1k

@@ -4,14 +4,23 @@ package require meas
 
 # Settled means two ring periods in a row whose path delays agree within
 # the tolerance; a wait may take max_periods periods more than planned.
+# offset is where path 0's share of a ring period starts after each falling
+# edge of ro_clk, as a share of the period; it stays empty until the edges
+# have been seen. An edge closer than margin (a share of one path's quarter
+# period) to a quarter boundary is refused.
 namespace eval trim {
     variable vdd 1.2
     variable raw_file trim.raw
     variable tolerance 0.1e-12
     variable max_periods 12
     variable benches [file dirname [file normalize [info script]]]
-    variable top_code 31
-    variable mid_code 16
+    variable bits 6
+    variable top_code 63
+    variable mid_code 32
+    variable offset {}
+    variable margin 0.125
+    variable move 16
+    variable period 1.6e-9
 }
 
 # The main code (for 2.440 GHz at tt) as the main bench sets it
@@ -92,6 +101,7 @@ proc session::open_deck {deck log} {
     variable channel
     variable started 0
     variable logfile
+    set trim::offset {}
     set logfile [open $log w]
     set channel [open "|ngspice -p [file tail $deck] 2>@1" r+]
     fconfigure $channel -buffering line
@@ -156,20 +166,76 @@ proc session::close_deck {} {
     close $channel
 }
 
-# Rising rf_out edges of each ring period after a time, one period a row:
-# its start, its length and five edges (the four paths and the next edge of
-# path 0). A period starts where data phase 0 falls, one phase step before a
-# falling edge of ro_clk, and only periods that start after the time count.
-# A period without exactly four edges (a ring still starting) drops every
-# row before it, so the rows returned are the last unbroken run.
-proc trim::periods {raw vdd after} {
+# Falling edges of ro_clk and rising edges of rf_out after a time
+proc trim::pin_edges {raw vdd after} {
     set time [meas::vector $raw time]
     set falls [meas::crossings $time [meas::vector $raw ro_clk] [expr {$vdd / 2}] -fall -after $after]
     set edges [meas::crossings $time [meas::vector $raw rf_out] [expr {$vdd / 2}] -rise -after $after]
+    return [list $falls $edges]
+}
+
+# Quarter boundaries centred between the edges
+# Each rf_out edge of the last two ring periods is placed within its quarter
+# period after the ro_clk fall before it, and the boundaries go half a quarter
+# away from the edges' circular mean. A ro_clk delay or a long path latency
+# moves the boundaries with the edges, so no latency is assumed. Returns the
+# first boundary after a fall as a share of the period. Which quarter is
+# path 0's is left to trim::identify.
+proc trim::align {falls edges} {
+    variable margin
+    if {[llength $falls] < 3} {
+        error "align: ro_clk has fewer than three falling edges"
+    }
+    set positions {}
+    foreach fall [lrange $falls end-2 end-1] next [lrange $falls end-1 end] {
+        foreach edge $edges {
+            if {$edge >= $fall && $edge < $next} {
+                lappend positions [list $edge [expr {4.0 * ($edge - $fall) / ($next - $fall)}]]
+            }
+        }
+    }
+    if {[llength $positions] != 8} {
+        error "align: [llength $positions] rf_out edges in the last two ring periods, not 8"
+    }
+
+    # circular mean of the positions within a quarter
+    set pi [expr {acos(-1)}]
+    set x 0.0
+    set y 0.0
+    foreach item $positions {
+        set angle [expr {2 * $pi * [lindex $item 1]}]
+        set x [expr {$x + cos($angle)}]
+        set y [expr {$y + sin($angle)}]
+    }
+    set centre [expr {atan2($y, $x) / (2 * $pi)}]
+    foreach item $positions {
+        lassign $item edge position
+        set away [expr {$position - $centre}]
+        set away [expr {$away - round($away)}]
+        if {abs($away) > 0.5 - $margin} {
+            error [format "align: rf_out edge at %.4f ns lies %.3f of a quarter period from the edges' mean, within %.3f of a slot boundary" \
+                       [expr {$edge * 1e9}] $away $margin]
+        }
+    }
+    set boundary [expr {$centre + 0.5}]
+    return [expr {($boundary - floor($boundary)) / 4.0}]
+}
+
+# Rising rf_out edges of each ring period after a time, one period a row:
+# its start, its length and five edges (the four paths and the next edge of
+# path 0). A period starts at offset (a share of the period) after a falling
+# edge of ro_clk, and only periods that start after the time count. A period
+# without exactly four edges, or with an edge within the margin of a quarter
+# boundary (a ring still starting), drops every row before it, so the rows
+# returned are the last unbroken run. The last period must be whole and clear
+# of the boundaries, or the record is refused.
+proc trim::rows {falls edges after offset} {
+    variable margin
     set rows {}
+    set refused ""
     foreach fall [lrange $falls 0 end-1] next [lrange $falls 1 end] {
         set period [expr {$next - $fall}]
-        set start [expr {$fall - $period / 16}]
+        set start [expr {$fall + $offset * $period}]
         if {$start < $after} {
             continue
         }
@@ -178,13 +244,81 @@ proc trim::periods {raw vdd after} {
             break
         }
         set row [lrange $row 0 4]
+        set refused ""
         if {[lindex $row 3] >= $start + $period || [lindex $row 4] < $start + $period} {
+            set refused [format "the ring period from %.4f ns has no four rf_out edges" [expr {$start * 1e9}]]
+        }
+        foreach k {0 1 2 3} edge [lrange $row 0 3] {
+            set position [expr {4.0 * ($edge - $start) / $period - $k}]
+            if {$refused eq "" && ($position < $margin || $position > 1 - $margin)} {
+                set refused [format "rf_out edge at %.4f ns lies within %.3f of a slot boundary" [expr {$edge * 1e9}] $margin]
+            }
+        }
+        if {$refused ne ""} {
             set rows {}
             continue
         }
         lappend rows [list $start $period {*}$row]
     }
+    if {$refused ne ""} {
+        error "rows: $refused"
+    }
     return $rows
+}
+
+# Rows of a record; the first record sets the boundaries
+proc trim::periods {raw vdd after} {
+    variable offset
+    lassign [pin_edges $raw $vdd $after] falls edges
+    if {$offset eq ""} {
+        set offset [align $falls $edges]
+    }
+    return [rows $falls $edges $after $offset]
+}
+
+# Path 0's slot from the pins
+# Path 0's code moves by trim::move codes and the slot whose delay follows
+# is path 0's; the offset turns by that many quarters. A move that no slot
+# clearly follows is refused. Returns the slot.
+proc trim::slot_moved {before after expected} {
+    set changes [lmap a $before b $after {expr {abs($b - $a)}}]
+    set order [lsort -real -decreasing -indices $changes]
+    set slot [lindex $order 0]
+    set largest [lindex $changes $slot]
+    set second [lindex $changes [lindex $order 1]]
+    if {$largest < 0.3 * $expected || $second > 0.25 * $largest} {
+        error [format "identify: path 0's code move of %.2f ps moved the slots by %s ps" \
+                   [expr {$expected * 1e12}] [ps $changes]]
+    }
+    return $slot
+}
+
+proc trim::identify {delays codes step} {
+    variable vdd
+    variable raw_file
+    variable offset
+    variable move
+    variable period
+    set code [lindex $codes 0]
+    set moved [lreplace $codes 0 0 [expr {$code >= $move ? $code - $move : $code + $move}]]
+    set_codes $moved $vdd
+    set from $session::time
+    session::advance [expr {$from + 2.5 * $period}]
+    set raw [session::snapshot $raw_file {v(rf_out) v(ro_clk)}]
+    set rows [periods $raw $vdd $from]
+    if {![llength $rows]} {
+        error "identify: no whole ring period after the code move"
+    }
+    set slot [slot_moved $delays [delays [lindex $rows end]] [expr {$move * $step}]]
+    set offset [expr {$offset + $slot / 4.0}]
+    set offset [expr {$offset - floor($offset)}]
+    puts "path0_slot = $slot"
+    return $slot
+}
+
+# a list turned so that item n comes first
+proc trim::rotate {values n} {
+    return [concat [lrange $values $n end] [lrange $values 0 [expr {$n - 1}]]]
 }
 
 # Each path's delay in one period from the period's start, less its share
@@ -230,6 +364,7 @@ proc trim::settle {after label wait} {
     variable raw_file
     variable tolerance
     variable max_periods
+    variable period
     set now [expr {$after + $wait}]
     for {set tries 0} {$tries <= $max_periods} {incr tries} {
         session::advance $now
@@ -239,23 +374,24 @@ proc trim::settle {after label wait} {
             set last [lrange $rows end-1 end]
             set change [tcl::mathfunc::max {*}[lmap a [errors [lindex $last 0]] b [errors [lindex $last 1]] {expr {abs($a - $b)}}]]
             if {$change < $tolerance} {
+                set period [lindex $last 1 1]
                 puts [format "%s_settled_ns = %.3f" $label [expr {([lindex $last 1 0] - $after) * 1e9}]]
                 return [list [trim::mean_lists [lmap row $last {trim::delays $row}]] \
                              [trim::mean_lists [lmap row $last {trim::row_intervals $row}]]]
             }
         }
-        set period [expr {[llength $rows] ? [lindex $rows end 1] : 1.6e-9}]
-        set now [expr {$now + $period}]
+        set now [expr {$now + ([llength $rows] ? [lindex $rows end 1] : 1.6e-9)}]
     }
     error "$label: the path delays did not settle within $max_periods ring periods"
 }
 
-# Trim bits through their dc sources, five a path
+# Trim bits through their dc sources, six a path
 proc trim::set_codes {codes vdd} {
+    variable bits
     foreach code $codes k {0 1 2 3} {
-        for {set bit 0} {$bit < 5} {incr bit} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
             set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
-            session::send "alter vt[expr {5 * $k + $bit}] dc=$level"
+            session::send "alter vt[expr {$bits * $k + $bit}] dc=$level"
         }
     }
 }
@@ -294,6 +430,9 @@ proc trim::procedure {t_enable step} {
     variable mid_code
     set codes [lrepeat 4 $mid_code]
     lassign [settle $t_enable untrimmed 10e-9] delays intervals
+    set slot [identify $delays $codes $step]
+    set delays [rotate $delays $slot]
+    set intervals [rotate $intervals $slot]
     report untrimmed $intervals $codes
     set mean [expr {[tcl::mathop::+ {*}$delays] / 4.0}]
     foreach delay $delays phase {0 4 8 12} {

@@ -6,7 +6,10 @@ set folder $env(SIGNOFF_DIR)
 set t_enable 6e-9
 set paths {0 1 2 3}
 
-# 32 settings of three to six ns each run past the shared deck's 100 ns
+# nominal bank step, for finding path 0
+set step 0.84e-12
+
+# 64 settings of three to six ns each run past the shared deck's 100 ns
 set deck [file join $folder trim_step.sp]
 trim::write_deck $deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
     [dict merge [trim::main_code] [dict create t_enable $t_enable \
@@ -14,7 +17,7 @@ trim::write_deck $deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
 set channel [open $deck]
 set text [read $channel]
 close $channel
-regsub {\.tran 5p 100n} $text {.tran 5p 400n} text
+regsub {\.tran 5p 100n} $text {.tran 5p 800n} text
 set channel [open $deck w]
 puts -nonewline $channel $text
 close $channel
@@ -28,14 +31,19 @@ set trim::vdd $vdd
 # A sweep that spreads its codes over the four paths reads their small
 # differences in step as steps of the bank, so each path takes every code.
 # Code 0 settles from the start, and mid code is measured again at the end
-# to show any drift.
+# to show any drift. Path 0 is found by moving its code once code 0 has
+# settled, and the delays of code 0 are turned to match.
 set wait 10e-9
 set after $t_enable
-for {set code 0} {$code < 32} {incr code} {
+set top $trim::top_code
+for {set code 0} {$code <= $top} {incr code} {
     if {$code > 0} {
         trim::set_codes [lrepeat 4 $code] $vdd
     }
     lassign [trim::settle $after code$code $wait] delays
+    if {$code == 0} {
+        set delays [trim::rotate $delays [trim::identify $delays [lrepeat 4 0] $step]]
+    }
     foreach path $paths delay $delays {
         set delay_at($path,$code) $delay
     }
@@ -57,10 +65,10 @@ set worst_inl 0.0
 set worst_dnl 0.0
 set ranges {}
 foreach path $paths {
-    set step [expr {($delay_at($path,31) - $delay_at($path,0)) / 31.0}]
-    lappend ranges [expr {$delay_at($path,31) - $delay_at($path,0)}]
+    set step [expr {($delay_at($path,$top) - $delay_at($path,0)) / double($top)}]
+    lappend ranges [expr {$delay_at($path,$top) - $delay_at($path,0)}]
     set path_largest 0.0
-    for {set code 0} {$code < 32} {incr code} {
+    for {set code 0} {$code <= $top} {incr code} {
         set inl [expr {($delay_at($path,$code) - $delay_at($path,0)) / $step - $code}]
         set worst_inl [expr {max($worst_inl, abs($inl))}]
         if {$code == 0} {
@@ -76,7 +84,7 @@ foreach path $paths {
     puts [format "path%d_step_ps = %.4f" $path [expr {$step * 1e12}]]
     puts [format "path%d_largest_step_ps = %.4f" $path [expr {$path_largest * 1e12}]]
 }
-puts [format "step_ps = %.4f" [expr {[tcl::mathop::+ {*}$ranges] / 4.0 / 31.0 * 1e12}]]
+puts [format "step_ps = %.4f" [expr {[tcl::mathop::+ {*}$ranges] / 4.0 / $top * 1e12}]]
 puts [format "largest_step_ps = %.4f" [expr {$largest * 1e12}]]
 puts [format "smallest_step_ps = %.4f" [expr {$smallest * 1e12}]]
 puts [format "range_ps = %.3f" [expr {[tcl::mathfunc::min {*}$ranges] * 1e12}]]

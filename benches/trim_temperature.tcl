@@ -1,30 +1,38 @@
 # trim_temperature (make trim_temperature): trims three mismatch samples at
-# tt and 27 C, then measures their spread at -20 C and 85 C with the codes
-# kept, at the main code and near the 27 C frequency, and writes
-# doc/trim_temperature.rst
+# tt, 27 C and 1.2 V, then measures their spread at -20 C and 85 C and at
+# 1.08 V and 1.32 V with the codes kept, at the main code and near the 27 C
+# frequency, and writes doc/trim_temperature.rst. It runs as a command bench
+# of a private configuration, so that the ring core is the extracted one.
 set benches [file dirname [file normalize [info script]]]
 set root [file dirname $benches]
 source [file join $benches trim_edges.tcl]
 
+if {![info exists env(SIGNOFF_NETLIST)]} {
+    puts stderr "trim_temperature: run it with make trim_temperature, which gives it the extracted cells"
+    exit 1
+}
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set models [file join $kit libs.tech ngspice models]
-set folder [file join $root build trim_temperature]
+set netlist $env(SIGNOFF_NETLIST)
+set folder $env(SIGNOFF_DIR)
 set seeds {1 2 3}
-set temperatures {-20 85}
 set vdd 1.2
+
+# conditions with the codes held: key, temperature, supply
+set conditions {{t-20 -20 1.2} {t85 85 1.2} {v1.08 27 1.08} {v1.32 27 1.32}}
 set coarse [dict get [trim::main_code] coarse_code]
 set medium [dict get [trim::main_code] medium_code]
 set t_enable 6e-9
-set step 1.33e-12
+set step 0.84e-12
 
 # In use, the calibration retunes the code at every start, so each
-# temperature is also run at a code near the 27 C frequency, estimated from
+# condition is also run at a code near the 27 C frequency, estimated from
 # the medium step of about 1.13 MHz at tt (56 medium steps a coarse step).
 set medium_step 1.13e6
 
-# one run folder: start-up file, header with the sample's seed, cells
-proc prepare {name seed temp} {
-    global kit models folder root
+# one run folder: start-up file, header with the sample's seed
+proc prepare {name seed temp supply} {
+    global kit models folder
     set here [file join $folder $name]
     file delete -force $here
     file mkdir $here
@@ -37,7 +45,7 @@ proc prepare {name seed temp} {
     puts $init "optran 1 1 1 1u 1m 0"
     close $init
     set header [open [file join $here header.spice] w]
-    puts $header "* sample $seed at $temp C"
+    puts $header "* sample $seed at $temp C and $supply V"
     foreach {library section} {cornerMOSlv.lib mos_tt_mismatch cornerMOShv.lib mos_tt_mismatch
                                cornerRES.lib res_typ_mismatch cornerCAP.lib cap_typ_mismatch
                                cornerHBT.lib hbt_typ_mismatch cornerDIO.lib dio_tt} {
@@ -45,17 +53,11 @@ proc prepare {name seed temp} {
     }
     puts $header ".option seed=$seed method=gear reltol=1e-4 rshunt=1e11"
     puts $header ".temp $temp"
-    puts $header ".param vdd=$::vdd"
+    puts $header ".param vdd=$supply"
     close $header
-    set cells [open [file join $here cells.spice] w]
-    puts $cells "* cells"
-    foreach netlist [lsort [glob [file join $root build xschem *.spice]]] {
-        puts $cells ".include $netlist"
-    }
-    puts $cells ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
-    close $cells
     set ::env(SPICE_USERINIT_DIR) $here
     set trim::raw_file [file join $here run.raw]
+    set trim::vdd $supply
     cd $here
     return $here
 }
@@ -64,15 +66,15 @@ proc prepare {name seed temp} {
 proc output_frequency {} {
     set raw [meas::read_raw $trim::raw_file]
     set after [expr {$session::time - 5e-9}]
-    return [meas::frequency [meas::vector $raw time] [meas::vector $raw rf_out] [expr {$::vdd / 2}] -after $after]
+    return [meas::frequency [meas::vector $raw time] [meas::vector $raw rf_out] [expr {$trim::vdd / 2}] -after $after]
 }
 
-# the codes held at one temperature and code: spread and frequency
-proc held {name seed temp codes coarse medium} {
-    global t_enable
-    set here [prepare $name $seed $temp]
+# the codes held at one condition and code: spread and frequency
+proc held {name seed temp supply codes coarse medium} {
+    global t_enable netlist
+    set here [prepare $name $seed $temp $supply]
     lassign $codes code0 code4 code8 code12
-    trim::write_deck [file join $here run.sp] [file join $here header.spice] [file join $here cells.spice] \
+    trim::write_deck [file join $here run.sp] [file join $here header.spice] $netlist \
         [dict create coarse_code $coarse medium_code $medium t_enable $t_enable \
              trim_code0 $code0 trim_code4 $code4 trim_code8 $code8 trim_code12 $code12]
     session::open_deck [file join $here run.sp] [file join $here run.log]
@@ -86,15 +88,14 @@ proc spread_ps {intervals} {
     return [format %.3f [expr {[meas::spread $intervals] * 1e12}]]
 }
 
-set trim::vdd $vdd
 set rows {}
 foreach seed $seeds {
     set row [dict create seed $seed]
 
-    # trim at 27 C
+    # trim at 27 C and 1.2 V
     set failed [catch {
-        set here [prepare sample${seed}_27 $seed 27]
-        trim::write_deck [file join $here run.sp] [file join $here header.spice] [file join $here cells.spice] \
+        set here [prepare sample${seed}_27 $seed 27 $vdd]
+        trim::write_deck [file join $here run.sp] [file join $here header.spice] $netlist \
             [dict create coarse_code $coarse medium_code $medium t_enable $t_enable]
         session::open_deck [file join $here run.sp] [file join $here run.log]
         lassign [trim::procedure $t_enable $step] intervals codes
@@ -109,33 +110,33 @@ foreach seed $seeds {
         dict set row 27 "failed: [lindex [split $message \n] 0]"
     }
 
-    # the same codes at the other temperatures
-    foreach temp $temperatures {
+    # the same codes at the other conditions
+    foreach condition $conditions {
+        lassign $condition key temp supply
         if {![llength [dict get $row codes]]} {
-            dict set row $temp "not run, no codes"
-            dict set row near$temp "not run, no codes"
+            dict set row $key "not run, no codes"
+            dict set row near$key "not run, no codes"
             continue
         }
         set failed [catch {
-            lassign [held sample${seed}_$temp $seed $temp [dict get $row codes] $coarse $medium] spread frequency
-            dict set row $temp $spread
-            dict set row f$temp [format %.3f [expr {$frequency / 1e9}]]
+            lassign [held sample${seed}_$key $seed $temp $supply [dict get $row codes] $coarse $medium] spread frequency
+            dict set row $key "$spread at [format %.3f [expr {$frequency / 1e9}]] GHz"
             set units [expr {56 * $coarse + $medium + round(([dict get $row f27] - $frequency) / $medium_step)}]
             set units [expr {max(0, min(56 * 15 + 63, $units))}]
             set near_coarse [expr {min(15, $units / 56)}]
             set near_medium [expr {min(63, $units - 56 * $near_coarse)}]
-            lassign [held sample${seed}_${temp}_near $seed $temp [dict get $row codes] $near_coarse $near_medium] spread frequency
-            dict set row near$temp "$spread at ($near_coarse,$near_medium), [format %.3f [expr {$frequency / 1e9}]] GHz"
+            lassign [held sample${seed}_${key}_near $seed $temp $supply [dict get $row codes] $near_coarse $near_medium] spread frequency
+            dict set row near$key "$spread at ($near_coarse,$near_medium), [format %.3f [expr {$frequency / 1e9}]] GHz"
         } message]
         if {$failed} {
             catch {session::close_deck}
-            foreach key [list $temp near$temp] {
-                if {![dict exists $row $key]} {
-                    dict set row $key "failed: [lindex [split $message \n] 0]"
+            foreach name [list $key near$key] {
+                if {![dict exists $row $name]} {
+                    dict set row $name "failed: [lindex [split $message \n] 0]"
                 }
             }
         }
-        puts "sample $seed at $temp C: [dict get $row $temp], near the 27 C frequency: [dict get $row near$temp]"
+        puts "sample $seed at $temp C and $supply V: [dict get $row $key], near the 27 C frequency: [dict get $row near$key]"
     }
     lappend rows $row
 }
@@ -144,34 +145,54 @@ foreach seed $seeds {
 cd $root
 set commit [exec git rev-parse --short HEAD]
 set changed [expr {[string length [exec git status --porcelain --untracked-files=no]] ? ", with uncommitted changes" : ""}]
-set lines [list "Trim over temperature" "=====================" "" \
+set lines [list "Trim over temperature and supply" "================================" "" \
     "Generated by ``benches/trim_temperature.tcl`` (``make trim_temperature``) on" \
-    "commit $commit$changed, from schematic runs of the whole DCO at tt and 1.2 V." \
-    "Each sample is a fixed mismatch seed. The trim codes are set at 27 C and code" \
-    "($coarse,$medium) by the procedure of the spread bench, then kept at -20 C and" \
-    "85 C. There each sample runs twice, at code ($coarse,$medium) and at a code" \
-    "estimated to give the 27 C frequency again, as the calibration would. Spreads" \
-    "are those of the four rising-edge intervals of rf_out in ps, once the path" \
-    "delays have settled, and a failed run is listed with its message. The row" \
-    "limit is 5 ps." "" \
-    ".. list-table::" "   :header-rows: 1" "" \
-    "   * - seed" "     - codes (phases 0, 4, 8, 12)" "     - 27 C" \
-    "     - -20 C" "     - -20 C near the 27 C frequency" \
-    "     - 85 C" "     - 85 C near the 27 C frequency"]
-foreach row $rows {
-    set cells [list [dict get $row seed] \
-        [expr {[llength [dict get $row codes]] ? [join [dict get $row codes] {, }] : {-}}] \
-        [expr {[dict exists $row f27] ? "[dict get $row 27] at [format %.3f [expr {[dict get $row f27] / 1e9}]] GHz" : [dict get $row 27]}]]
-    foreach temp $temperatures {
-        lappend cells [expr {[dict exists $row f$temp] ? "[dict get $row $temp] at [dict get $row f$temp] GHz" : [dict get $row $temp]}] \
-            [dict get $row near$temp]
+    "commit $commit$changed, from runs of the whole DCO at tt with the ring core" \
+    "extracted from its layout. Each sample is a fixed mismatch seed. The trim" \
+    "codes are set at 27 C, 1.2 V and code ($coarse,$medium) by the procedure of the" \
+    "spread bench, then kept at -20 C and 85 C (1.2 V) and at 1.08 V and 1.32 V" \
+    "(27 C). There each sample runs twice, at code ($coarse,$medium) and at a code" \
+    "estimated to give the 27 C, 1.2 V frequency again, as the calibration would." \
+    "Spreads are those of the four rising-edge intervals of rf_out in ps, once the" \
+    "path delays have settled, and a failed run is listed with its message. The" \
+    "row limit is 5 ps." ""]
+
+proc table {rows columns} {
+    set lines [list ".. list-table::" "   :header-rows: 1" "" \
+        "   * - seed" "     - codes (phases 0, 4, 8, 12)" "     - 27 C, 1.2 V"]
+    foreach {key title} $columns {
+        lappend lines "     - $title" "     - $title near the 27 C frequency"
     }
-    lappend lines "   * - [lindex $cells 0]"
-    foreach cell [lrange $cells 1 end] {
-        lappend lines "     - $cell"
+    foreach row $rows {
+        set cells [list [dict get $row seed] \
+            [expr {[llength [dict get $row codes]] ? [join [dict get $row codes] {, }] : {-}}] \
+            [expr {[dict exists $row f27] ? "[dict get $row 27] at [format %.3f [expr {[dict get $row f27] / 1e9}]] GHz" : [dict get $row 27]}]]
+        foreach {key title} $columns {
+            lappend cells [dict get $row $key] [dict get $row near$key]
+        }
+        lappend lines "   * - [lindex $cells 0]"
+        foreach cell [lrange $cells 1 end] {
+            lappend lines "     - $cell"
+        }
     }
+    return $lines
 }
+
+lappend lines "Temperature" "-----------" "" {*}[table $rows {t-20 {-20 C} t85 {85 C}}] "" \
+    "Supply" "------" "" {*}[table $rows {v1.08 {1.08 V} v1.32 {1.32 V}}]
 set channel [open [file join $root doc trim_temperature.rst] w]
 puts $channel [join $lines \n]
 close $channel
 puts "wrote doc/trim_temperature.rst"
+
+# a failed run stays in the record and still fails the command
+set failures 0
+foreach row $rows {
+    dict for {key value} $row {
+        if {[string match "failed*" $value] || [string match "not run*" $value]} {
+            incr failures
+        }
+    }
+}
+puts "trim_temperature_failures = $failures"
+exit [expr {$failures > 0}]

@@ -1,7 +1,7 @@
 * dco: bias, DAC, ring core, edge combiner and output buffer
 .subckt dco vdd vss iref en coarse0 coarse1 coarse2 coarse3
 + medium0 medium1 medium2 medium3 medium4 medium5
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23
 + rf_out ro_clk
 
 xbias vdd vss iref vbp vbc dco_bias
@@ -11,7 +11,7 @@ xdac vdd vss vbp vbc en coarse0 coarse1 coarse2 coarse3
 * ro_clk is restored phase 1
 xcore vdd vss vring en ph0 ro_clk ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ring_core
 xcombiner vdd vss ph0 ro_clk ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23
 + comb edge_combiner
 xbuffer vdd vss comb rf_out rf_buffer
 

@@ -1,6 +1,6 @@
 * edge_combiner: four windowed branches on one node, then an inverter pair
 
-.subckt edge_combiner vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 comb
+.subckt edge_combiner vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 comb
 
 * windows
 * window(k) is high from the rise of ph(k-1) to two gates after the fall of
@@ -36,12 +36,12 @@ xbranch3 vdd vss data_b3 window6  window2  node tristate_branch
 Xsense vdd vss node node_b comb_sense
 Xdrive vdd vss node_b comb comb_drive
 
-* delay trim, five bits a data path
-* The trim port keeps its order, five bits for each of ph0, ph4, ph8 and ph12.
-Xtrim0 vdd vss data_b2 trim0 trim1 trim2 trim3 trim4 trim_bank
-Xtrim4 vdd vss data_b3 trim5 trim6 trim7 trim8 trim9 trim_bank
-Xtrim8 vdd vss data_b0 trim10 trim11 trim12 trim13 trim14 trim_bank
-Xtrim12 vdd vss data_b1 trim15 trim16 trim17 trim18 trim19 trim_bank
+* delay trim, six bits a data path
+* The trim port keeps its order, six bits for each of ph0, ph4, ph8 and ph12.
+Xtrim0 vdd vss data_b2 trim0 trim1 trim2 trim3 trim4 trim5 trim_bank
+Xtrim4 vdd vss data_b3 trim6 trim7 trim8 trim9 trim10 trim11 trim_bank
+Xtrim8 vdd vss data_b0 trim12 trim13 trim14 trim15 trim16 trim17 trim_bank
+Xtrim12 vdd vss data_b1 trim18 trim19 trim20 trim21 trim22 trim23 trim_bank
 
 * unused phases, loaded like the others
 Xspare3 vdd vss ph3 phase_load

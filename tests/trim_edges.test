@@ -1,0 +1,51 @@
+# Edge assignment of the trim procedure (benches/trim_edges.tcl)
+source [file join [file dirname [file normalize [info script]]] cases meas_common.tcl]
+source [file join $cases trim_slots.tcl]
+
+set period 1.64e-9
+set step [expr {$period / 16}]
+set errors {6e-12 -4e-12 0.0 -2e-12}
+
+test trim-1.1 {latency of two phase steps} -body {
+    trim_errors $period [expr {2 * $step}] $errors
+} -match near -result [list $errors 1e-15]
+
+test trim-1.2 {latency of 4.5 phase steps, past the old reference} -body {
+    trim_errors $period [expr {4.5 * $step}] $errors
+} -match near -result [list $errors 1e-15]
+
+test trim-1.3 {latency of 6.2 phase steps at a slower ring} -body {
+    trim_errors 1.69e-9 [expr {6.2 * 1.69e-9 / 16}] $errors
+} -match near -result [list $errors 1e-15]
+
+test trim-1.4 {ro_clk delayed by 50 ps} -body {
+    trim_errors $period [expr {4.5 * $step}] $errors 50e-12
+} -match near -result [list $errors 1e-15]
+
+test trim-1.5 {ro_clk delayed by 60 ps, path 0 moved later} -body {
+    trim_errors $period [expr {3.8 * $step}] $errors 60e-12 21e-12
+} -match near -result [list $errors 1e-15]
+
+test trim-2.1 {an edge near a slot boundary is refused} -body {
+    lassign [trim_pins 6 $period [expr {4.5 * $step}] {0.0 0.0 0.0 230e-12}] falls edges
+    trim::align $falls $edges
+} -returnCodes error -match glob -result {align: rf_out edge at * within 0.125 of a slot boundary}
+
+test trim-2.2 {an edge that drifts to a boundary after alignment is refused} -body {
+    lassign [trim_pins 6 $period [expr {4.5 * $step}] $errors] falls edges
+    set offset [trim::align $falls $edges]
+    lassign [trim_pins 6 $period [expr {4.5 * $step}] {6e-12 -4e-12 175e-12 -2e-12}] falls edges
+    trim::rows $falls $edges 0 $offset
+} -returnCodes error -match glob -result {rows: rf_out edge at * within 0.125 of a slot boundary}
+
+test trim-2.3 {a code move that no slot clearly follows is refused} -body {
+    trim::slot_moved {0.0 0.0 0.0 0.0} {10e-12 8e-12 0.0 0.0} 21e-12
+} -returnCodes error -match glob -result {identify: *}
+
+test trim-2.4 {a last period with an edge missing is refused} -body {
+    lassign [trim_pins 6 $period [expr {4.5 * $step}] $errors] falls edges
+    set offset [trim::align $falls $edges]
+    trim::rows $falls [lreplace $edges 17 17] 0 $offset
+} -returnCodes error -match glob -result {rows: the ring period from * has no four rf_out edges}
+
+meas_done
