@@ -7,7 +7,7 @@ set folder $env(SIGNOFF_DIR)
 set t_enable 6e-9
 
 # nominal bank step, from the trim_step bench
-set step 0.84e-12
+set step 1.12e-12
 
 set deck [file join $folder spread.sp]
 trim::write_deck $deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \

@@ -7,7 +7,7 @@ set t_enable 6e-9
 set paths {0 1 2 3}
 
 # nominal bank step, for finding path 0
-set step 0.84e-12
+set step 1.12e-12
 
 # 64 settings of three to six ns each run past the shared deck's 100 ns
 set deck [file join $folder trim_step.sp]

@@ -23,7 +23,7 @@ set conditions {{t-20 -20 1.2} {t85 85 1.2} {v1.08 27 1.08} {v1.32 27 1.32}}
 set coarse [dict get [trim::main_code] coarse_code]
 set medium [dict get [trim::main_code] medium_code]
 set t_enable 6e-9
-set step 0.84e-12
+set step 1.12e-12
 
 # In use, the calibration retunes the code at every start, so each
 # condition is also run at a code near the 27 C frequency, estimated from
