@@ -26,13 +26,14 @@ test: all
 skewed: all
 	tclsh benches/skewed.tcl
 
-# The record runs as a command bench of a private configuration, one run at a time
+# The record runs once, as a command bench of a private configuration. It
+# sets its own corners, but sim runs a command at every corner unless told.
 trim_temperature: all
 	@mkdir -p build/trim_temperature
 	sed '1a name = "trim_temperature"' signoff/dco.toml > build/trim_temperature/dco.toml
 	echo >> build/trim_temperature/dco.toml
 	cat benches/trim_temperature.toml >> build/trim_temperature/dco.toml
-	signoff sim -j 1 --out build/trim_temperature/signoff build/trim_temperature/dco.toml trim_temperature
+	signoff sim -j 1 --corner tt --out build/trim_temperature/signoff build/trim_temperature/dco.toml trim_temperature
 
 clean:
 	rm -rf build
