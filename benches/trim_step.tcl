@@ -36,11 +36,23 @@ set trim::vdd $vdd
 set wait 10e-9
 set after $t_enable
 set top $trim::top_code
-for {set code 0} {$code <= $top} {incr code} {
+set stopped ""
+for {set code 0} {$code <= $trim::top_code} {incr code} {
     if {$code > 0} {
         trim::set_codes [lrepeat 4 $code] $vdd
     }
-    lassign [trim::settle $after code$code $wait] delays
+
+    # A code whose output drops edges ends the sweep; the codes before it are
+    # still reported, and the bench fails.
+    if {[catch {trim::settle $after code$code $wait} result]} {
+        if {$code < 2} {
+            error $result
+        }
+        set stopped [lindex [split $result \n] 0]
+        set top [expr {$code - 1}]
+        break
+    }
+    set delays [lindex $result 0]
     if {$code == 0} {
         set delays [trim::rotate $delays [trim::identify $delays [lrepeat 4 0] $step]]
     }
@@ -50,13 +62,16 @@ for {set code 0} {$code <= $top} {incr code} {
     set wait 2.5e-9
     set after $session::time
 }
-trim::set_codes [lrepeat 4 $trim::mid_code] $vdd
-lassign [trim::settle $session::time again 2.5e-9] again
-set drift [tcl::mathfunc::max {*}[lmap path $paths value $again {
-    expr {abs($value - $delay_at($path,$trim::mid_code))}
-}]]
-puts [format "mid_drift_ps = %.4f" [expr {$drift * 1e12}]]
+if {$stopped eq ""} {
+    trim::set_codes [lrepeat 4 $trim::mid_code] $vdd
+    lassign [trim::settle $session::time again 2.5e-9] again
+    set drift [tcl::mathfunc::max {*}[lmap path $paths value $again {
+        expr {abs($value - $delay_at($path,$trim::mid_code))}
+    }]]
+    puts [format "mid_drift_ps = %.4f" [expr {$drift * 1e12}]]
+}
 session::close_deck
+puts "top_code_run = $top"
 
 # end-point step, single steps and INL of each path
 set largest 0.0
@@ -90,3 +105,8 @@ puts [format "smallest_step_ps = %.4f" [expr {$smallest * 1e12}]]
 puts [format "range_ps = %.3f" [expr {[tcl::mathfunc::min {*}$ranges] * 1e12}]]
 puts [format "inl_lsb = %.3f" $worst_inl]
 puts [format "dnl_lsb = %.3f" $worst_dnl]
+
+if {$stopped ne ""} {
+    puts stderr "trim_step: the sweep stopped at code [expr {$top + 1}]: $stopped"
+    exit 1
+}
