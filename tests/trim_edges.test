@@ -48,4 +48,17 @@ test trim-2.4 {a last period with an edge missing is refused} -body {
     trim::rows $falls [lreplace $edges 17 17] 0 $offset
 } -returnCodes error -match glob -result {rows: the ring period from * has no four rf_out edges}
 
+test trim-3.1 {one path far from the others is not clamped at an end code} -body {
+    set chosen [trim::choose {45e-12 -15e-12 -15e-12 -15e-12} {32 32 32 32} [lrepeat 4 1.12e-12]]
+    set predicted [lmap delay {45e-12 -15e-12 -15e-12 -15e-12} code $chosen {
+        expr {$delay + ($code - 32) * 1.12e-12}
+    }]
+    list [expr {[tcl::mathfunc::min {*}$chosen] > 0 && [tcl::mathfunc::max {*}$chosen] < 63}] \
+         [expr {[trim::delay_spread $predicted] <= 1.12e-12}]
+} -result {1 1}
+
+test trim-3.2 {codes stay at mid when the paths already agree} -body {
+    trim::choose {0.0 0.0 0.0 0.0} {32 32 32 32} [lrepeat 4 1.12e-12]
+} -result {32 32 32 32}
+
 meas_done
