@@ -558,3 +558,88 @@ side faces a dummy column; a vss wire standing in for the missing neighbour
 did not move the skew, so it was left out. The ff_hot rising skew grew from
 6.3 to 8.5 ps, because in the old drawing two errors happened to cancel there.
 The DCO runs about 0.3% faster at the same code, so the main code moved.
+
+Pull-down waited on a late data phase
+-------------------------------------
+The branch NOR opened its pull-down only while the data phase was still high
+at the hand-over two steps before that phase fell. The restorers' slower
+outputs rise late, and at ss_cold and (15,63) ph8 and ph12 were high for only
+2.09 steps, so data_b0 and data_b1 fell only 37 to 45 ps ahead of the
+hand-over. A private bench of the whole DCO on commit 84868e1, with a bench
+current pushed into vring, lost two of four output edges at 2.48 GHz.
+
+The pull-down is now an AOI gate. It opens when the window falls while
+either the data phase or the spare phase one step before it is high, and it
+still ends on the data edge. The spare phase passes three inverters
+(``stop_gate``, which replaces the old phase load with the same 3/1.5 um
+input), so the stop comes after the hand-over and before the data edge. At
+2.36 GHz on the same bench (commit 8a9c8a8) the pull-down may open 125 to 157
+ps before the stop, and the stop leads the data edge by 34 to 63 ps.
+
+This did not extend the combiner's reach. At 2.48 GHz at ss_cold the
+restorers' slower outputs peak at 0.80 to 0.86 V for about 1.5 steps and the
+data inverter no longer switches for ph8 and ph12; at 2.6 GHz they peak near
+0.55 V. Two other rebuilds (windows as a NAND3 of inverted phases, and the
+stop ending the pull-down one step early) lost edges at 2.26 to 2.36 GHz,
+because a gate takes about one phase step at ss_cold.
+
+The NAND's closing pair went from 1 to 3 um, which removed the overlap at the
+hand-over (54 to 3.5 ps at tt, both gates past mid-rail). The overlap at the
+data edge fell only from 87 to 67 ps, because part of the trim step comes from
+how slowly the pull-down lets go: a 2 um release device cut it to 16 ps but
+the five-bit range to 33.6 ps.
+
+ro_clk stopped at the slow corner's top
+---------------------------------------
+ro_clk was ph1 taken straight off its restorer. At ss_cold it was high for
+226 ps of 1693 ps, 60 fF of route kept it from crossing mid-rail, and its load
+moved window 2's edge by 3 to 4 ps. It now passes two inverters (1/2 um, then
+6/3 um, ``clock_buffer``) in the top level, with identical dummies on ph5, ph9
+and ph13 so that the four phases that open a window stay loaded alike. At
+ss_cold and (15,63) it is high for 317 ps of 1692 ps with a full swing into the
+route, 164 ps after ph1 rises and 258 ps after it falls (commit 8a9c8a8). The
+trim procedure's reference moves by that delay, which its new edge assignment
+takes in its stride. The four buffers add about 0.24 mW at tt.
+
+Trim range limited by the combined node
+---------------------------------------
+The five-bit bank spanned 40.9 ps at tt, about +-2.1 sigma of the 9.7 ps
+untrimmed edge error. Six bits with the old 0.36/0.35 um unit made the
+mid-code bank twice as heavy, and the output dropped edges above code 50 in
+``trim_step`` at tt. In single runs at ss_cold and (15,63) without mismatch
+the restored data phase is high for only about 220 ps, the data node must
+fall inside that time, and the combined node's high pulse shrinks by the
+bank's delay. With 0.3/0.3 um units the pulse was 119 to 142 ps at code 32
+and rf_out kept 5 of 19 edges; a wider data PMOS or NMOS either left the data
+node stuck or pulled the data phase down.
+
+Units of 0.15/0.6 um have the same area as 0.3/0.3 um but half the gate
+overlap, which loads the node even while a unit is off. With 63 of them and
+the 3 um inverter unchanged the bank steps 0.89 to 1.37 ps (mean 1.12) over
+69.9 ps at tt and 0.75 to 1.08 ps over 55.7 ps at ff_hot (``trim_step``,
+commit c657d90, extracted core, asymmetric restorers). The untrimmed sigma
+is 9.6 ps at tt and 11.7 ps at ff_hot (``spread`` on the same commit, ten
+samples each), so the range covers about +-3.3 and +-2.3 sigma. The combined
+node's pulse, not the step rule, stops a larger range. At ss_cold and (14,14)
+every code equal loses edges from code 39; in a trimmed part a high code sits
+on an early data phase, so its data edge stays near the mid-code time.
+
+Trim edges assigned by latency
+------------------------------
+The procedure took the first rf_out edge after ro_clk's fall, less a
+sixteenth of a period, as path 0's. That holds only while path 0's latency is
+under four phase steps, and it is 4.2 to 4.8 at ss_cold or at tt and 1.08 V
+with a high code. The slot boundaries are now placed half a quarter period
+away from the circular mean of the edges, an edge within an eighth of a
+quarter of a boundary is refused, and path 0 is found by moving its code by
+16 and seeing which slot follows. The assignment no longer depends on the
+latency or on ro_clk's buffer delay.
+
+Trim target near the mean clamped one path
+------------------------------------------
+The choice of codes searched the common target only within one step of the
+mean path delay. With edge errors of (+45, -15, -15, -15) ps and a 1.12 ps
+step, the late path needed code -8 and was clamped at 0, leaving about 9 ps of
+spread, while a target 14 ps later fits every path. The target is now searched
+over every delay that some path can reach, and among the best targets the one
+whose farthest code is nearest mid wins (a tcltest case holds the example).
