@@ -316,13 +316,15 @@ was judged on a netlist that differs from the one committed.
        reviewer's netlist dropped two of four output edges from 2.36 to
        2.49 GHz at trim codes 0, 16 and 31.
      - blocker
-     - The committed move (3 um data NMOS) runs at full rate at (15,63) at
-       ss_cold (2.363 GHz) and in the crossed-corner sweep, but above the
-       ring's present reach at ss_cold it was not run, and the data edge
-       beats the hand-over by about 20 ps. Proposed: gate each branch by
-       windows only, with windows on the spare phases 3, 7, 11 and 15, so
-       that no enable depends on a restored rising edge. Not built.
-     - ``range`` at ss_cold; listed in ``signoff/pending``.
+     - The pull-down is now an AOI gate that the window opens while either
+       the data phase or a stop from the spare phase one step earlier is
+       high, so the hand-over no longer races a restored rising edge (125 ps
+       or more to spare at 2.36 GHz, ss_cold). Above 2.4 GHz at ss_cold the
+       restorers' slower outputs no longer switch the data inverter, which
+       is out of the ring's reach there anyway.
+     - ``range`` at ss_cold; a private bench with current pushed into vring
+       (design notes); the reach above 2.4 GHz listed in
+       ``signoff/pending``.
    * - CR2
      - Falling output edges are neither trimmed nor measured. In every drawn
        restorer one DCVS node carries about 0.6 fF and one output-stage node
@@ -330,51 +332,62 @@ was judged on a netlist that differs from the one committed.
        to 22 ps away from eight steps apart, and the falling-edge intervals
        spread 30 ps without mismatch.
      - major
-     - Draw the restorer mirror-symmetric, and measure falling edges and
-       pulse centres too. Not done.
-     - Listed in ``signoff/pending``.
+     - Restorers drawn mirror-symmetric, twins within 0.02 fF. Rise, fall
+       and centre skew of the restored phases at tt went from 18.7, 19.0 and
+       15.7 ps to 7.2, 7.7 and 3.6 ps without mismatch.
+     - ``ring`` bench of the ring core, project rows ``phase_rise_skew`` and
+       ``phase_fall_skew`` (at most 12 ps).
    * - CR3
      - Codes set at 1.2 V cancel a 36 to 38 ps layout offset that runs on
        the ring's swing, while the bank's step follows vdd (1.42, 1.15 and
        0.99 ps at 1.08, 1.2 and 1.32 V), so the same codes leave 10 ps at
        1.08 V without mismatch.
      - major
-     - Remove the offset (CR2) so that the codes stay near mid, and extend
-       the trim record to both supply ends. Not done.
-     - ``make trim_temperature`` (temperature only); listed in
-       ``signoff/pending``.
+     - The offset is removed (CR2) and the trim record covers 1.08 and
+       1.32 V on the extracted core. Codes set at 1.2 V still leave 7.4 to
+       13.9 ps at 1.08 V and 6.6 to 7.9 ps at 1.32 V (record on the
+       asymmetric core), so the trim must be set at the supply of use or
+       made independent of it. Not fixed.
+     - ``make trim_temperature``; listed in ``signoff/pending``.
    * - CR4
      - Much of the trim range is spent on that layout offset, and the step
        shrinks on fast parts (0.88 ps at ff_hot), leaving little range for
        mismatch.
      - major
-     - As CR2, then size the bank for +-4 sigma of mismatch at the fastest
-       condition, 6 bits if needed.
-     - ``spread``; with ``trim_range`` in ``signoff/pending``.
+     - Six bits a path (24-bit port, mid code 32), 0.15/0.6 um units:
+       69.9 ps at tt and 55.7 ps at ff_hot with every step at most 1.37 ps,
+       about +-3.3 and +-2.3 sigma. The combined node's pulse limits the
+       mid-code delay (SR1).
+     - ``trim_step`` at tt, ``spread``; ``trim_range`` in
+       ``signoff/pending``.
    * - CR5
      - ro_clk is restored phase 1 taken straight off the restorer: at ss_cold
        it is high for 226 ps of 1693 ps, and 60 fF of route stops it from
        crossing mid-rail. It also opens window 2, so its load moves that
        branch's edge by 3 to 4 ps.
      - major
-     - Buffer ro_clk inside the core with dummies on ph5, ph9 and ph13, and
-       give the flow its real high time. Not built; the calibration logic
-       comes with the next release.
-     - Listed in ``signoff/pending``.
+     - Two-inverter buffer in the top level with identical dummies on ph5,
+       ph9 and ph13: at ss_cold and (15,63) high for 317 of 1692 ps into
+       60 fF, 164 ps after ph1 rises. The flow's constraint comes with the
+       calibration logic.
+     - ``spread`` (trim reference through the buffer); ``range``.
    * - CR6
      - The trim procedure takes the first rf_out edge after the trigger as
        path 0's, which holds only while that path's latency is under four
        steps; at ss_cold or tt at 1.08 V with code 31 it is 4.2 to 4.8.
      - major
-     - Identify each path's edge by moving its code, or centre the trigger
-       on the latency range and reject edges near a slot boundary. Not done.
-     - Listed in ``signoff/pending``.
+     - Slot boundaries placed from the edges themselves, edges near a
+       boundary refused, path 0 found by moving its code.
+     - ``tests/trim_edges.test`` (latency of 4.5 and 6.2 steps, delayed
+       ro_clk, refusals); ``spread``.
    * - CR7
      - Both node edges are made before the outgoing device breaks (69 and
        54 ps of overlap at tt), which adds about 1.3 ps of sigma per edge.
      - minor
-     - Widen the NOR's data NMOS and the NAND's closing PMOS. Not done.
-     - Listed in ``signoff/pending``.
+     - Closing pair 1 to 3 um and release NMOS 0.5 to 0.7 um: overlap at tt
+       54 to 3.5 ps at the hand-over and 87 to 67 ps at the data edge, which
+       stays because the release sets part of the trim step.
+     - Listed in ``signoff/pending`` for the data edge.
 
 Review of the edge-path changes
 -------------------------------
