@@ -15,7 +15,10 @@ set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set models [file join $kit libs.tech ngspice models]
 set netlist $env(SIGNOFF_NETLIST)
 set folder $env(SIGNOFF_DIR)
-set seeds {1 2 3}
+# The first three spread samples, and the three others whose codes moved
+# farthest from mid in the spread bench on the six-bit bank, because a sample
+# whose edge error does not follow the bank's step shows most there.
+set seeds {1 2 3 4 9 10}
 set vdd 1.2
 
 # conditions with the codes held: key, temperature, supply
