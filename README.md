@@ -11,8 +11,8 @@ built yet).
 
 ```
  iref 20uA -> dco_bias -vbp,vbc (RC)-> dco_dac --vring--> ring_core --ph[15:0]--> edge_combiner -> rf_buffer -> rf_out -> 8 x pa_slice_load
-                      en, coarse[3:0], medium[5:0] -+      8 stages,       ^ trim[19:0]                          (bench load)
-                                                           8 restorers     +-- ro_clk = ph[1] (to the calibration prescaler)
+                      en, coarse[3:0], medium[5:0] -+      8 stages,       ^ trim[23:0]                          (bench load)
+                                                           8 restorers     +-- ph[1] -> clock_buffer -> ro_clk (to the calibration prescaler)
 ```
 
 ![Drawn ring core](doc/ring_core.png)
@@ -111,37 +111,42 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 | en | in | enable; low holds the ring latched on the base current |
 | coarse[3:0] | in | coarse code, 56 medium steps a coarse step |
 | medium[5:0] | in | medium code |
-| trim[19:0] | in | edge trim, four 5-bit codes (mid code 16), see below |
+| trim[23:0] | in | edge trim, four 6-bit codes (mid code 32), see below |
 | rf_out | out | 2.4 GHz output to the PA slices |
-| ro_clk | out | restored ring phase 1, for the calibration prescaler |
+| ro_clk | out | restored ring phase 1 through a two-inverter buffer, for the calibration prescaler |
 
 ## Edge trim
 
 The four combined-edge intervals differ by the mismatch of their paths, most
-of it in the restorers, and the difference shows up as spurs at fRF/4 and
-fRF/2. Each data phase therefore has a 5-bit delay trim, a bank of 31 switched
-MOS capacitors on the output of its data inverter, with code 16 in the middle.
+of it in the restorers' input pairs, and the difference shows up as spurs at
+fRF/4 and fRF/2. Each data phase therefore has a 6-bit delay trim, a bank of
+63 switched MOS capacitors on the output of its data inverter, with code 32
+in the middle.
 
 | Bits | Trims the edge of |
 |---|---|
-| trim[4:0] | data phase 0 |
-| trim[9:5] | data phase 4 |
-| trim[14:10] | data phase 8 |
-| trim[19:15] | data phase 12 |
+| trim[5:0] | data phase 0 |
+| trim[11:6] | data phase 4 |
+| trim[17:12] | data phase 8 |
+| trim[23:18] | data phase 12 |
 
 The codes are set once, on a tester, from the DCO's pins alone:
 
-1. With every code at 16, time the rising edges of rf_out with a
-   time-interval analyser. Trigger on the falling edge of ro_clk and move the
-   trigger one sixteenth of the ring period earlier, which is where data phase
-   0 falls. The first rf_out edge after the trigger is the one timed by data
-   phase 0, and the next three belong to phases 4, 8 and 12.
-2. Average over many ring periods. Each edge's time after the trigger, less
-   its share of the period (0, T/4, T/2 or 3T/4), is the delay of its path.
+1. With every code at 32, time the rising edges of rf_out against the falling
+   edges of ro_clk with a time-interval analyser, and average over many ring
+   periods. Place the four slot boundaries of the ring period half a quarter
+   period away from the mean position of the edges, so that every edge sits
+   in the middle of its slot whatever the paths' latency and ro_clk's buffer
+   delay. An edge within an eighth of a quarter period of a boundary is
+   refused.
+2. Move path 0's code by 16 and measure again: the slot whose edge moves is
+   path 0's, and the next three slots belong to phases 4, 8 and 12. Each
+   edge's time in its slot is the delay of its path.
 3. Move each code by the difference between a common target and its path
-   delay, divided by the nominal step of 1.33 ps. The target is chosen within
-   one step of the mean delay so that the rounded codes leave the smallest
-   spread of intervals.
+   delay, divided by the nominal step of 1.12 ps. The target is searched
+   over every delay that some path can reach, and of the targets whose
+   rounded codes leave the smallest spread of intervals, the one whose
+   farthest code is nearest mid is kept.
 4. Measure again. Each path's own step is its change in delay over its change
    in code. A path whose code did not move takes the mean step of the others.
 5. Correct once more from the second measurement with those steps, and keep
@@ -149,29 +154,30 @@ The codes are set once, on a tester, from the DCO's pins alone:
 
 A later edge needs a lower code. The `spread` bench runs exactly this
 procedure on ten mismatch samples, inside one simulation per sample, and
-`make trim_temperature` keeps the codes of three samples at -20 C and 85 C
-and writes the record in `doc/trim_temperature.rst`. The bank's step and
-linearity come from `benches/trim_step.tcl`, which sweeps every code on every
-path (tt, no mismatch, extracted core, run on commit 9fbd748):
+`make trim_temperature` keeps the codes of six samples at -20 C, 85 C,
+1.08 V and 1.32 V and writes the record in `doc/trim_temperature.rst`. The
+bank's step and linearity come from `benches/trim_step.tcl`, which sweeps
+every code on every path (tt, no mismatch, extracted core, run on commit
+c657d90 before the restorers were redrawn):
 
 | Figure | Value |
 |---|---|
-| mean step | 1.33 ps |
-| largest and smallest single step | 1.49 and 1.13 ps |
-| range, code 0 to 31, smallest path | 40.9 ps |
-| INL, against the end-point line | 0.56 LSB |
-| DNL | 0.15 LSB |
+| mean step | 1.12 ps |
+| largest and smallest single step | 1.37 and 0.89 ps |
+| range, code 0 to 63, smallest path | 69.9 ps |
+| INL, against the end-point line | 2.24 LSB |
+| DNL | 0.23 LSB |
 
 The step is largest at low codes, because a later data edge trips the branch
-gate earlier in its swing. The range covers about +-2.1 sigma of the untrimmed
-edge error, and four of the ten spread samples use code 0 or 31 on one path.
+gate earlier in its swing. The untrimmed edge error has a sigma of 9.6 ps at
+tt and 11.7 ps at ff_hot, where the step shrinks to 0.89 ps on average, so the
+range covers about +-3.3 sigma at tt and +-2.3 sigma at ff_hot rather than the
++-4 sigma asked for. A longer range needs a combined node whose pulse does not
+shrink with the data path's delay (see the design review, SR1).
 
-The edge errors move with the ring's swing, so the codes hold best at the code
-and temperature where they were set. Codes set at 27 C left up to 4.6 ps at
--20 C and 4.2 ps at 85 C on three samples at the same code, and up to 3.3 ps
-at a code near the 27 C frequency (the trim record, made with the ring core
-from its schematic). A trim set at 1.2 V does not hold at 1.08 V, because the
-bank's step follows vdd (review case CR3).
+The edge errors move with the ring's swing and the bank's step with vdd, so
+the codes hold best at the temperature and supply where they were set. The
+trim record shows how far they drift.
 
 ## Layout of the project
 
