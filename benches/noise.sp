@@ -2,7 +2,7 @@
 * DAC current and a frequency-to-current gain from two transient runs
 .include stimulus.sp
 .include dut.sp
-.param coarse_code=14 medium_main=14 gain_shift=0 medium_code={medium_main-gain_shift}
+.param coarse_code=14 medium_main=6 gain_shift=0 medium_code={medium_main+gain_shift}
 .param vring_hold=0.74
 
 * Bias and DAC at the code into vring held at its running value. A
@@ -16,7 +16,7 @@ xdac_noise vdd 0 vbp_noise vbc_noise vdd c0_drive c1_drive c2_drive c3_drive
 vhold hold 0 {vring_hold}
 hsense sense 0 vhold 1
 
-* eight medium steps down, for the gain: another DAC at that code, and a
+* eight medium steps up, for the gain: another DAC at that code, and a
 * second run of the whole DCO started there. Reading the frequency after a
 * step inside one run caught vring and the bias still moving, which
 * overstated the gain by about a quarter.
@@ -24,12 +24,12 @@ xbias_step vdd 0 iref_step vbp_step vbc_step dco_bias
 xref_step vdd iref_step bench_reference
 xdac_step vdd 0 vbp_step vbc_step vdd c0_drive c1_drive c2_drive c3_drive
 + m0_step m1_step m2_step m3_step m4_step m5_step ring_step dco_dac
-vm0_step m0_step 0 {vdd*bit(medium_main-8, 1)}
-vm1_step m1_step 0 {vdd*bit(medium_main-8, 2)}
-vm2_step m2_step 0 {vdd*bit(medium_main-8, 4)}
-vm3_step m3_step 0 {vdd*bit(medium_main-8, 8)}
-vm4_step m4_step 0 {vdd*bit(medium_main-8, 16)}
-vm5_step m5_step 0 {vdd*bit(medium_main-8, 32)}
+vm0_step m0_step 0 {vdd*bit(medium_main+8, 1)}
+vm1_step m1_step 0 {vdd*bit(medium_main+8, 2)}
+vm2_step m2_step 0 {vdd*bit(medium_main+8, 4)}
+vm3_step m3_step 0 {vdd*bit(medium_main+8, 8)}
+vm4_step m4_step 0 {vdd*bit(medium_main+8, 16)}
+vm5_step m5_step 0 {vdd*bit(medium_main+8, 32)}
 vring_step ring_step 0 {vring_hold}
 
 vnoise_in noise_in 0 dc 0 ac 1

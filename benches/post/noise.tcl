@@ -5,7 +5,7 @@ set offset 1e6
 set boltzmann 1.380649e-23
 
 # frequency-to-current gain from the runs at the main code and eight medium
-# steps below it, each read over 22 to 36 ns
+# steps above it, each read over 22 to 36 ns
 set raw [run_raw noise_run]
 set time [meas::vector $raw time]
 set f_before [output_frequency $raw 22e-9 16]
