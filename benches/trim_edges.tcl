@@ -397,27 +397,34 @@ proc trim::set_codes {codes vdd} {
 }
 
 # Codes that bring every path to one delay, each path with its own step.
-# The common delay is searched over every delay that some path can reach,
-# not only near the mean, because a path far from the others would otherwise
-# end at code 0 or the top code where a later or earlier target fits every
-# path. Of the targets whose rounded codes leave the smallest spread of
-# intervals, the one whose farthest code is nearest mid wins, which leaves
-# the second correction room at both ends.
+# The common delay is searched over one step about the mean path delay, so
+# that the rounding of the four codes leaves the smallest spread of
+# intervals. When a path far from the others cannot reach the mean, the
+# search moves to the nearest delay that every path reaches with two codes to
+# spare, because a path clamped at code 0 or the top code keeps its error. A
+# search over the whole reachable span moved every code far from mid for a
+# rounding gain of a fraction of a step, and the bank's curvature then left
+# up to 4 ps.
 proc trim::choose {delays codes steps} {
     variable top_code
     variable mid_code
+    set mean [expr {[tcl::mathop::+ {*}$delays] / 4.0}]
 
-    # targets from the earliest to the latest delay any path can reach
+    # delays every path reaches
+    set spare [expr {2 * [tcl::mathfunc::max {*}$steps]}]
     set lows [lmap delay $delays code $codes step $steps {expr {$delay - $code * $step}}]
     set highs [lmap delay $delays code $codes step $steps {expr {$delay + ($top_code - $code) * $step}}]
-    set first [tcl::mathfunc::min {*}$lows]
-    set last [tcl::mathfunc::max {*}$highs]
-    set increment [expr {0.05 * [tcl::mathfunc::min {*}$steps]}]
-    set count [expr {int(ceil(($last - $first) / $increment))}]
+    set low [expr {[tcl::mathfunc::max {*}$lows] + $spare}]
+    set high [expr {[tcl::mathfunc::min {*}$highs] - $spare}]
+    if {$low <= $high} {
+        set centre [expr {min($high, max($low, $mean))}]
+    } else {
+        set centre [expr {($low + $high) / 2.0}]
+    }
 
     set best {}
-    for {set n 0} {$n <= $count} {incr n} {
-        set target [expr {$first + $n * $increment}]
+    for {set n -20} {$n <= 20} {incr n} {
+        set target [expr {$centre + $n * 0.05 * [lindex $steps 0]}]
         set chosen [lmap delay $delays code $codes step $steps {
             expr {max(0, min($top_code, $code + int(round(($target - $delay) / $step))))}
         }]
@@ -425,10 +432,9 @@ proc trim::choose {delays codes steps} {
             expr {$delay + ($new - $code) * $step}
         }]
         set spread [delay_spread $predicted]
-        set distances [lmap code $chosen {expr {abs($code - $mid_code)}}]
-        set centre [expr {1000 * [tcl::mathfunc::max {*}$distances] + [tcl::mathop::+ {*}$distances]}]
-        if {$best eq "" || $spread < [lindex $best 0] - 1e-15 || (abs($spread - [lindex $best 0]) <= 1e-15 && $centre < [lindex $best 1])} {
-            set best [list $spread $centre $chosen]
+        set centred [tcl::mathop::+ {*}[lmap code $chosen {expr {abs($code - $mid_code)}}]]
+        if {$best eq "" || $spread < [lindex $best 0] - 1e-15 || (abs($spread - [lindex $best 0]) <= 1e-15 && $centred < [lindex $best 1])} {
+            set best [list $spread $centred $chosen]
         }
     }
     return [lindex $best 2]

@@ -640,6 +640,11 @@ Trim target near the mean clamped one path
 The choice of codes searched the common target only within one step of the
 mean path delay. With edge errors of (+45, -15, -15, -15) ps and a 1.12 ps
 step, the late path needed code -8 and was clamped at 0, leaving about 9 ps of
-spread, while a target 14 ps later fits every path. The target is now searched
-over every delay that some path can reach, and among the best targets the one
-whose farthest code is nearest mid wins (a tcltest case holds the example).
+spread, while a target 14 ps later fits every path. A first fix searched the
+whole span that some path can reach and kept the codes nearest mid among the
+best roundings. That moved all four codes 15 to 23 steps from mid for a
+rounding gain of a fraction of a step, and the bank's curvature (INL 2.2
+steps) then left up to 4.2 ps at 27 C on one of six samples of the trim
+record (commit ef28fbf). The target now stays within one step of the mean
+unless a path cannot reach it, and only then moves to the nearest delay that
+every path reaches with two codes to spare. Tcltest cases hold both examples.

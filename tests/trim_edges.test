@@ -61,4 +61,9 @@ test trim-3.2 {codes stay at mid when the paths already agree} -body {
     trim::choose {0.0 0.0 0.0 0.0} {32 32 32 32} [lrepeat 4 1.12e-12]
 } -result {32 32 32 32}
 
+test trim-3.3 {small errors move each code only by its own share} -body {
+    set chosen [trim::choose {3e-12 -2e-12 1e-12 -2e-12} {32 32 32 32} [lrepeat 4 1.12e-12]]
+    tcl::mathfunc::max {*}[lmap code $chosen {expr {abs($code - 32)}}]
+} -result 3
+
 meas_done

@@ -144,9 +144,10 @@ The codes are set once, on a tester, from the DCO's pins alone:
    edge's time in its slot is the delay of its path.
 3. Move each code by the difference between a common target and its path
    delay, divided by the nominal step of 1.12 ps. The target is searched
-   over every delay that some path can reach, and of the targets whose
-   rounded codes leave the smallest spread of intervals, the one whose
-   farthest code is nearest mid is kept.
+   within one step of the mean delay for the rounding that leaves the
+   smallest spread of intervals. If a path cannot reach the mean, the
+   search moves to the nearest delay that every path reaches with two codes
+   to spare.
 4. Measure again. Each path's own step is its change in delay over its change
    in code. A path whose code did not move takes the mean step of the others.
 5. Correct once more from the second measurement with those steps, and keep
