@@ -643,8 +643,9 @@ step, the late path needed code -8 and was clamped at 0, leaving about 9 ps of
 spread, while a target 14 ps later fits every path. A first fix searched the
 whole span that some path can reach and kept the codes nearest mid among the
 best roundings. That moved all four codes 15 to 23 steps from mid for a
-rounding gain of a fraction of a step, and the bank's curvature (INL 2.2
-steps) then left up to 4.2 ps at 27 C on one of six samples of the trim
-record (commit ef28fbf). The target now stays within one step of the mean
+rounding gain of a fraction of a step. On the trim record (commit ef28fbf)
+one of six samples was then left at 4.2 ps at 27 C with every code 15 to 21
+steps below mid, which we put down to the bank's curvature (INL 2.2 steps)
+over such long moves. The target now stays within one step of the mean
 unless a path cannot reach it, and only then moves to the nearest delay that
 every path reaches with two codes to spare. Tcltest cases hold both examples.
