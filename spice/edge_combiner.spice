@@ -70,9 +70,9 @@ Xtrim12 vdd vss data_b1 trim18 trim19 trim20 trim21 trim22 trim23 trim_bank
 
 * window delay, bits tied to code 0
 * The window path has one gate more than the data path, and at ss_cold that
-* gate takes about as long as 40 bank steps. Tied at mid code the node's low
-* pulse vanished at every code, so the bank is tied at code 0 and the gate
-* stands in for the data bank's mid code.
+* gate (about 90 ps on the bank's slow edge) outlasts half the bank's range.
+* Tied at mid code the node's low pulse vanished at every code, so the bank is
+* tied at code 0 and the gate stands in for the data bank's mid code.
 Xtrim_close2  vdd vss close_b2  vss vss vss vss vss vss trim_bank
 Xtrim_close6  vdd vss close_b6  vss vss vss vss vss vss trim_bank
 Xtrim_close10 vdd vss close_b10 vss vss vss vss vss vss trim_bank
