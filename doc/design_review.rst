@@ -398,8 +398,8 @@ and a combiner whose branches are gated by windows only, with ro_clk
 buffered. One reviewer read the requirements, the plan and these changes while
 the second and third were being built, and ran single-corner transients of
 the present core, of each change and of a netlist that joined the last two
-by hand, without mismatch except where a seed is named. The table gives the
-cases as found; the fix column says what was then done.
+by hand, without mismatch except where a seed is named. The failing-case
+column gives the cases as found, and the fix column says what was then done.
 
 .. list-table::
    :header-rows: 1
@@ -418,9 +418,15 @@ cases as found; the fix column says what was then done.
        63 (every path at 48 leaves 3 of 14 edges). A mismatch sample at tt
        already asks for code 54 on one path.
      - blocker
-     - Take the bank's mid-code delay out of the pulse, with a matched delay
-       on each closing window, or trim about a zero-delay mid code.
-     - ``range`` at ss_cold with the codes at 0, mid and 63.
+     - Each window now closes through a data inverter and a bank with its
+       bits tied at code 0; a tie at mid code stopped rf_out at every code,
+       because the window path needs one gate more than the data path. Full
+       rate at codes 0, 32 and 63 at (15,63) at every corner (smallest swing
+       0.80 V, code 0, ss_cold). At 2.61 GHz at ss_cold, above the ring's
+       reach, codes 0 and 32 still lose edges.
+     - ``range`` with every code at 0 and at 63, project row
+       ``trim_ends_full_rate``; the reach above 2.4 GHz listed in
+       ``signoff/pending``.
    * - SR2
      - Falling rf_out edges are timed by the restored falls of ph2, ph6,
        ph10 and ph14, which carry the same restorer error as the data
@@ -431,9 +437,9 @@ cases as found; the fix column says what was then done.
      - blocker
      - Trim the hand-over edges too (a bank on each window output, both edge
        sets measured and set from the pins), or derive both node edges from
-       the data edge.
-     - ``spread`` printing the falling-interval spread and the spur estimate
-       on the same ten samples.
+       the data edge. The window banks are built with tied bits; the trim of
+       the falling edges is not built.
+     - Listed in ``signoff/pending``.
    * - SR3
      - The six-bit bank spans about 53 ps at tt (0.84 ps mean step), about
        +-2.7 sigma, and less on fast parts. The procedure keeps its common
@@ -441,29 +447,32 @@ cases as found; the fix column says what was then done.
        -10, -10, -10) ps clamp one path at code 0 where a later target fits
        every path.
      - major
-     - Aim the target at the middle of what every path can reach, and size
-       the range for the fastest process once SR1 is fixed.
-     - A tcltest case for the target choice; spread at ff_hot.
+     - The target stays within one step of the mean unless a path cannot
+       reach it, and then moves to the nearest delay that every path reaches
+       with two codes to spare. The range is still short of +-4 sigma.
+     - ``tests/trim_edges.test``; ``trim_range`` in ``signoff/pending``.
    * - SR4
      - The record over supply keeps the codes of three seeds, mostly within
        one sigma, so a sample whose restorer error does not scale with the
        bank's step is not seen.
      - major
-     - Record the seeds with the largest code moves.
+     - The record now keeps six samples: the first three and the three whose
+       codes moved farthest in the spread bench on the six-bit bank.
      - ``make trim_temperature``.
    * - SR5
      - The procedure waits for two periods to agree within 0.1 ps, which a
        tester with about 0.9 ps of edge jitter never gives.
      - minor
      - Average each reading over at least 400 ring periods on the tester;
-       keep the agreement for simulation.
-     - A tcltest case with seeded jitter.
+       keep the agreement for simulation. Not done.
+     - Listed in ``signoff/pending``.
    * - SR6
      - The ring-core fall-skew row does not guard rf_out's falling
        intervals, which spread 11.8 ps at tt without mismatch.
      - minor
-     - A figure for the falling-interval spread without mismatch.
-     - ``main`` at tt.
+     - A figure for the falling-interval spread without mismatch, with SR2.
+       Not done.
+     - Listed in ``signoff/pending``.
    * - SR7
      - The two branches did not join: the trim record's cell list named a
        leaf that the combiner removed, and both changed the same port lines.
@@ -475,5 +484,6 @@ cases as found; the fix column says what was then done.
        construction (70 to 143 ps at ss_cold and (15,63)), and no bench
        prints those leads.
      - minor
-     - Print the smallest lead and bound it.
-     - ``range``, ``make skewed``.
+     - ``range`` prints the smallest closing-window and stop leads at both
+       trim ends (118.7 and 41.7 ps at ss_cold, code 0). No row bounds them.
+     - ``range``; listed in ``signoff/pending``.
