@@ -649,3 +649,31 @@ steps below mid, which we put down to the bank's curvature (INL 2.2 steps)
 over such long moves. The target now stays within one step of the mean
 unless a path cannot reach it, and only then moves to the nearest delay that
 every path reaches with two codes to spare. Tcltest cases hold both examples.
+
+Trim code set the combined node's pulse
+---------------------------------------
+The node's high pulse runs from a branch's data edge to the hand-over two
+phase steps later, and the data edge passes the trim bank, so every code step
+shortened the pulse. In the range bench at ss_cold and (15,63) (extracted
+core, commit 363ea70) rf_out ran at full rate with every trim code at 0
+(smallest swing 1.175 V), at mid code with only 0.866 V, and stopped with
+every code at 63.
+
+We first passed each closing phase through the same data inverter and an
+identical bank tied at mid code, then through a NAND with the inverted phase
+before it. rf_out then stopped at every code at ss_cold, with the node
+between 0.55 and 1.15 V. A data edge and a hand-over are both rising bank
+edges with opposite effects on the node, and a static gate inverts, so the
+window path needs one gate more than the data path. On the bank's slow edge
+that gate took about 90 ps at ss_cold, more than half the bank's range.
+
+The window bank is now tied at code 0. The window path keeps the data path's
+inverter and the bank's fixed delay, and the window gate stands in for the
+mid code. On a combiner-only bench driven by recorded phases, a tie at 16
+stopped at code 0 and no bank stopped at code 63. With the tie at 0 the range
+bench runs at full rate at codes 0, 32 and 63 at every corner (smallest swing
+0.80 V, at code 0 at ss_cold), and the range bench now runs both trim ends
+for the row ``trim_ends_full_rate``. At 2.61 GHz at ss_cold, with 60 uA of
+extra bench current into vring, code 63 still runs at full rate, mid code
+loses one edge in four and code 0 stops. The four window banks add about
+0.18 mW and make every whole-DCO run about 30% slower.
