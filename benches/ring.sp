@@ -39,9 +39,21 @@ xcombiner vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
 
 * the top level's ro_clk buffer and its dummies, route on ro_clk
 xclock vdd 0 ph1 ro_clk clock_buffer
+xclock0 vdd 0 ph0 clock_dummy0 clock_buffer
+xclock2 vdd 0 ph2 clock_dummy2 clock_buffer
+xclock3 vdd 0 ph3 clock_dummy3 clock_buffer
+xclock4 vdd 0 ph4 clock_dummy4 clock_buffer
 xclock5 vdd 0 ph5 clock_dummy5 clock_buffer
+xclock6 vdd 0 ph6 clock_dummy6 clock_buffer
+xclock7 vdd 0 ph7 clock_dummy7 clock_buffer
+xclock8 vdd 0 ph8 clock_dummy8 clock_buffer
 xclock9 vdd 0 ph9 clock_dummy9 clock_buffer
+xclock10 vdd 0 ph10 clock_dummy10 clock_buffer
+xclock11 vdd 0 ph11 clock_dummy11 clock_buffer
+xclock12 vdd 0 ph12 clock_dummy12 clock_buffer
 xclock13 vdd 0 ph13 clock_dummy13 clock_buffer
+xclock14 vdd 0 ph14 clock_dummy14 clock_buffer
+xclock15 vdd 0 ph15 clock_dummy15 clock_buffer
 cro_clk ro_clk 0 60f
 
 .tran 5p 25n

@@ -5,18 +5,18 @@ V {}
 S {}
 E {}
 T {stop gate: three inverters on a spare phase} -400 -300 0 0 0.3 0.3 {}
-T {The stop is low while the spare phase is high, and the branch may pull the node low until then whether its data phase has risen or not, so a late data phase no longer loses the low half of the node. The stop must come after the hand-over that opens the pull-down and before the data edge one step later. The hand-over passes two gates after the phase before, so three inverters keep the stop behind it at every corner. The input has the gate load of the phase load it replaces.} -400 -270 0 0 0.2 0.2 {}
+T {The stop is low while the spare phase is high, and the branch may pull the node low until then whether its data phase has risen or not, so a late data phase no longer loses the low half of the node. The stop must come after the hand-over that opens the pull-down and before the data edge one step later. The hand-over passes two gates after the phase before, so three inverters keep the stop behind it at every corner. The input is a data inverter's 3/3 um, so every phase carries the same gate.} -400 -270 0 0 0.2 0.2 {}
 C {iopin.sym} -340 -220 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -340 -200 0 0 {name=p2 lab=vss}
 C {ipin.sym} -340 -180 0 0 {name=p3 lab=phase}
 C {opin.sym} -300 -160 0 0 {name=p4 lab=stop}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {input like a phase load} 40 -140 0 0 0.2 0.2 {}
+T {input like a data inverter, so every phase carries the same gate} 40 -140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -150 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -120 0 0 {name=l2 lab=phase}
 C {lab_pin.sym} 20 -90 0 0 {name=l3 lab=first}
 C {lab_pin.sym} 20 -120 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 10 0 0 {name=l5 lab=first}
 C {lab_pin.sym} -20 40 0 0 {name=l6 lab=phase}
 C {lab_pin.sym} 20 70 0 0 {name=l7 lab=vss}
