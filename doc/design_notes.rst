@@ -677,3 +677,23 @@ for the row ``trim_ends_full_rate``. At 2.61 GHz at ss_cold, with 60 uA of
 extra bench current into vring, code 63 still runs at full rate, mid code
 loses one edge in four and code 0 stops. The four window banks add about
 0.18 mW and make every whole-DCO run about 30% slower.
+
+Phase loads out of balance after the combiner changes
+-----------------------------------------------------
+The first whole run with the window banks and the ro_clk buffer (commit
+c7e3131, extracted core) failed the ring core's skew rows: 10.6 to 12.1 ps
+rising and 10.2 to 12.9 ps falling, where the mirror-symmetric restorers had
+given 7.2 to 9.3 ps. The phases no longer carried the same gate. ph1, ph5,
+ph9 and ph13 drove a data inverter (3/3 um) and the clock buffer or its
+dummy (1/2 um), the other window and data phases a data inverter alone, and
+the spare phases a stop gate whose input was 3/1.5 um. ph1, ph5 and ph9 rose
+6 to 12 ps late.
+
+Every restored phase now drives one clock buffer, the real one on ph1 and an
+identical dummy on each of the other fifteen, and the stop gate's input is a
+data inverter's 3/3 um. The ring bench then gives 7.5, 9.2 and 7.6 ps rising
+and 6.7, 7.7 and 7.2 ps falling skew at tt, ss_cold and ff_hot (``signoff
+sim`` on commit a1bade9). At ss_cold and (15,63) the range bench keeps full
+rate at trim codes 0 and 63 (smallest swing 0.91 V at code 0), and the stop
+leads the data edge by 29 ps at code 0 (42 ps before), because the stronger
+first NMOS lets the stop fall sooner.
