@@ -695,5 +695,5 @@ data inverter's 3/3 um. The ring bench then gives 7.5, 9.2 and 7.6 ps rising
 and 6.7, 7.7 and 7.2 ps falling skew at tt, ss_cold and ff_hot (``signoff
 sim`` on commit a1bade9). At ss_cold and (15,63) the range bench keeps full
 rate at trim codes 0 and 63 (smallest swing 0.91 V at code 0), and the stop
-leads the data edge by 29 ps at code 0 (42 ps before), because the stronger
-first NMOS lets the stop fall sooner.
+leads the data edge by 29 ps at code 0, against 42 ps before the change;
+the range bench prints this lead, and no row bounds it yet.
