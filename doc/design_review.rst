@@ -422,7 +422,7 @@ column gives the cases as found, and the fix column says what was then done.
        bits tied at code 0; a tie at mid code stopped rf_out at every code,
        because the window path needs one gate more than the data path. Full
        rate at codes 0, 32 and 63 at (15,63) at every corner (smallest swing
-       0.80 V, code 0, ss_cold). At 2.61 GHz at ss_cold, above the ring's
+       0.91 V, code 0, ss_cold). At 2.61 GHz at ss_cold, above the ring's
        reach, codes 0 and 32 still lose edges.
      - ``range`` with every code at 0 and at 63, project row
        ``trim_ends_full_rate``; the reach above 2.4 GHz listed in
@@ -485,5 +485,6 @@ column gives the cases as found, and the fix column says what was then done.
        prints those leads.
      - minor
      - ``range`` prints the smallest closing-window and stop leads at both
-       trim ends (118.7 and 41.7 ps at ss_cold, code 0). No row bounds them.
+       trim ends (132 and 29 ps at ss_cold, code 0, after the phase loads
+       were balanced). No row bounds them.
      - ``range``; listed in ``signoff/pending``.
