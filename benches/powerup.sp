@@ -9,6 +9,9 @@
 .param supply_start=0 t_ramp=10u en_start=0 vring_start=0 t_enable=240u
 
 * The ring rests latched until enable, so the step may grow to 200 ns there.
+* A tighter truncation tolerance keeps ngspice's step finite on the supply
+* ramp at ss_cold, where it stopped at 5.6 us with the node iref at fault.
+.option trtol=1
 .tran 5p 240.02u 0 200n
 .control
 run
