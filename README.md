@@ -18,64 +18,70 @@ built yet).
 ![Drawn ring core](doc/ring_core.png)
 
 The ring core (eight stages, the kick and the eight restorers) is drawn by
-`layout/ring_core.tcl` (81.0 by 45.1 um, picture above, made by `make plot`
+`layout/ring_core.tcl` (81.0 by 44.2 um, picture above, made by `make plot`
 from the GDS). Every bench simulates it extracted from that layout, with the
 other blocks from their schematics. The stages sit in two facing rows, folded
-so that every stage-to-stage wire, the end cross included, is 12.1 um long,
+so that every stage-to-stage wire, the end cross included, is 12.9 um long,
 with each restorer beside its stage and dummy stages at the row ends. Each
 output spine drops straight onto its restorer's input pair, and all 16
-phase wires to the top edge are 42.5 um long.
+phase wires to the top edge are 42.9 um long. Each restorer is drawn
+mirror-symmetric about its own centre line, so each of its nodes carries
+the same wire as its twin.
 
 ## Results
 
-Every transistor figure below comes from run E, `.ci/run` on a clean clone of
-commit 2ca698e with an empty HOME and nothing beside it: `signoff run` on
-`signoff/ring_core.toml` and `signoff/dco.toml`. The ring core is extracted
+Every transistor figure below comes from run H, `.ci/run` on a clean clone of
+commit a1bade9 with an empty HOME and nothing beside it: `signoff run` on
+`signoff/ring_core.toml` and `signoff/dco.toml`. In run H the power-up bench
+stopped at ss_cold on ngspice's time step, so commit 5ee2751 tightened that
+bench's truncation tolerance, and its two rows come from `signoff sim` of the
+power-up bench on 5ee2751 at each corner. The ring core is extracted
 from its layout in every bench, and the bias, DAC, combiner and buffer are
 simulated from their schematics, so "extracted core" in the table means
-exactly that. Codes found by the search stand beside their frequencies. An
-earlier run of the same circuits (run D, commit 1e10f64) printed the same
-figures in every bench but startup, whose record then ended too early for
-the code_step row (see the design notes).
+exactly that. Codes found by the search stand beside their frequencies.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Note |
 |---|---|---|---|---|---|---|
-| main_typical, output at (14,14) | 2.438 to 2.442 GHz | 2.4408 |  |  | extracted core |  |
-| power at 2.44 GHz | at most 4 mW | 3.03 |  |  | extracted core |  |
-| main_every_corner, after the search | 2.438 to 2.442 GHz | 2.4397 (14,13) | 2.3660 (15,63) | 2.4397 (10,13) | extracted core | ss_cold unmet |
-| range_lowest_code, (0,0) | at most 2.402 GHz | 1.538 | 1.399 | 1.721 | extracted core |  |
-| range_highest_code, (15,63) | at least 2.480 GHz | 2.558 | 2.363 | 2.819 | extracted core | ss_cold unmet |
-| medium_step at coarse 8 | 0.5 to 1.8 MHz | 1.166 | 1.092 | 1.125 | extracted core |  |
-| supply_pushing | at most 80 MHz/V | 25.6 | 64.6 | 22.4 | extracted core | ss_cold at (15,63) |
+| main_typical, output at (14,6) | 2.438 to 2.442 GHz | 2.4403 |  |  | extracted core |  |
+| power at 2.44 GHz | at most 4 mW | 3.86 |  |  | extracted core |  |
+| main_every_corner, after the search | 2.438 to 2.442 GHz | 2.4403 (14,6) | 2.3677 (15,63) | 2.4395 (10,11) | extracted core | ss_cold unmet |
+| range_lowest_code, (0,0) | at most 2.402 GHz | 1.537 | 1.401 | 1.724 | extracted core |  |
+| range_highest_code, (15,63) | at least 2.480 GHz | 2.557 | 2.367 | 2.818 | extracted core | ss_cold unmet |
+| medium_step at coarse 8 | 0.5 to 1.8 MHz | 1.116 | 1.084 | 1.194 | extracted core |  |
+| supply_pushing | at most 80 MHz/V | 18.8 | 15.5 | 16.6 | extracted core | ss_cold at (15,63) |
 | startup | at most 20 ns | 0.29 | 0.33 | 0.25 | extracted core | ff_hot at -20 C: 0.29 |
 | dac_headroom at 1.08 V | at least 0.25 V | 0.337 | 0.258 | 0.431 | extracted core |  |
-| edge_spread, 10 mismatch samples | at most 5 ps | 0.57 to 1.20 |  |  | extracted core | untrimmed 20.9 to 69.5 ps |
+| edge_spread, 10 mismatch samples | at most 5 ps | 0.35 to 1.95 |  |  | extracted core |  |
 | phase_noise (stretch, estimate from .noise) | at most -85 dBc/Hz | -86.9 |  |  | extracted core | gain from two runs |
 | dac_compliance (project) | at least 0.99 | 0.9980 | 0.9987 | 0.9964 | extracted core |  |
+| trim_ends_full_rate (project) | 4 edges a ring period | 4 | 4 | 4 | extracted core | (15,63), every trim code at 0 and at 63 |
 | kick_pair (project) | at least 0.5 | 0.882 | 0.858 | 0.867 | extracted core |  |
-| code_step (project) | at most 3 ns | 2.64 | 1.22 | 0.75 | extracted core |  |
-| restart (project) | at most 20 ns | 1.26 | 0.20 | 0.19 | extracted core |  |
-| powerup_start (project) | at most 20 ns | 0.33 | 0.36 | 0.28 | extracted core |  |
-| bias_settling (project) | at most 40 us | 21.1 | 27.8 | 13.9 | extracted core |  |
+| code_step (project) | at most 3 ns | 2.64 | 1.20 | 0.73 | extracted core |  |
+| restart (project) | at most 20 ns | 1.22 | 0.20 | 0.21 | extracted core |  |
+| powerup_start (project) | at most 20 ns | 0.33 | 0.36 | 0.28 | extracted core | signoff sim on the same circuits |
+| bias_settling (project) | at most 40 us | 21.1 | 27.8 | 13.9 | extracted core | signoff sim on the same circuits |
 | code_step_count (project) | at most 1 count | 0.23 | 0.54 | 0.18 | schematic | bias and DAC alone |
-| ring_core startup, core alone on 250 uA | at most 20 ns | 0.26 | 0.29 | 0.21 | extracted core | ring bench, 369.2 MHz at ss_cold |
+| ring_core startup, core alone on 250 uA | at most 20 ns | 0.26 | 0.29 | 0.21 | extracted core | ring bench, 369.7 MHz at ss_cold |
+| phase_rise_skew (project, ring core) | at most 12 ps | 7.5 | 9.2 | 7.6 | extracted core | no mismatch |
+| phase_fall_skew (project, ring core) | at most 12 ps | 6.7 | 7.7 | 7.2 | extracted core | no mismatch |
 
 Rows not met stand in `signoff/pending` with their reasons, and so do the
 model, calibration and flow rows that have no bench yet. The slow corner is
-still the open problem: at ss_cold the highest code gives 2.363 GHz with vring
+still the open problem: at ss_cold the highest code gives 2.367 GHz with vring
 at the 0.83 V that the DAC headroom allows, so neither 2.44 GHz nor 2.48 GHz
-is reachable there, and the crossed-corner sweep misses 2.48 GHz at sf, -20 C
-and with ss devices and bcs passives for the same reason. Four attempts and
-what limits the ring are in the design notes and in `signoff/pending`; after
-the new floorplan most of a ring node's load is device charge, not wire.
+is reachable there. Four attempts and what limits the ring are in the design
+notes and in `signoff/pending`; most of a ring node's load is device charge,
+not wire. The edge trim meets the edge-spread row, but its falling edges are
+not trimmed yet (review case SR2), and its range covers about +-3.5 sigma of
+the untrimmed edge error at tt rather than +-4 sigma.
 
 The drawn core alone (`signoff/ring_core.toml`) is DRC clean and LVS matched
-in run E, starts within 0.3 ns at every corner on the ring bench, and its
+in run H, starts within 0.3 ns at every corner on the ring bench, and its
 planted layout fault (two phase outputs of each odd restorer swapped) is
 caught by LVS. The planted circuit fault `no_kick` is caught by `kick_pair`
-in the same run. Run E took 12.5 minutes on 8 cores and 71.6 CPU-minutes for
-the whole CI as `.ci/run` prints it; its benches add up to 67 minutes of
-single-threaded runs (`tclsh benches/cpu_times.tcl`).
+in the same run. Run H took 22.4 minutes on 8 cores and 126.6 CPU-minutes
+for the whole CI as `.ci/run` prints it, with a trim record running beside
+it on one core; its benches add up to 133 minutes of single-threaded runs.
 
 ## Running it
 
@@ -85,7 +91,7 @@ single-threaded runs (`tclsh benches/cpu_times.tcl`).
 | `make` | Netlists of the schematics, and the drawn core's GDS and LVS netlist (`make layout`) |
 | `make test` | The tcltest suites of `meas/`, then `signoff run` on `signoff/ring_core.toml` and `signoff/dco.toml` |
 | `make skewed` | The crossed-corner sweep (sf and fs at -20 and 85 C and 1.08 and 1.32 V, ss with bcs and ff with wcs passives, both extreme codes), recorded in `doc/skewed.rst` |
-| `make trim_temperature` | Trim codes of three mismatch samples set at 27 C and kept at -20 and 85 C, recorded in `doc/trim_temperature.rst` |
+| `make trim_temperature` | Trim codes of six mismatch samples set at 27 C and 1.2 V and kept at -20 and 85 C and at 1.08 and 1.32 V, recorded in `doc/trim_temperature.rst` |
 | `make plot` | The picture of the drawn core, `doc/ring_core.png`, from the GDS by KLayout's Python (`layout/plot.py`) |
 
 Two command benches are not in `signoff/dco.toml` and run through a
@@ -178,7 +184,9 @@ shrink with the data path's delay (see the design review, SR1).
 
 The edge errors move with the ring's swing and the bank's step with vdd, so
 the codes hold best at the temperature and supply where they were set. The
-trim record shows how far they drift.
+committed trim record (commit c657d90, three samples, made before the
+restorers were redrawn) holds the 27 C codes within 4.9 ps at -20 C and
+4.6 ps at 85 C, but leaves 7.4 to 13.9 ps at 1.08 V (review case CR3).
 
 ## Layout of the project
 
@@ -199,6 +207,6 @@ III): the phase count is halved to 16, because a 51 ps stage is out of reach at
 ss_cold within the DAC headroom; restorers are added, because the ring swings
 only to vring; the combiner windows are rescaled to the 16-phase grid and
 each is built from two neighbouring restored phases, because the restored
-phases are short pulses at the top of the band; a 5-bit delay trim follows
+phases are short pulses at the top of the band; a 6-bit delay trim follows
 each data phase's inverter, because this process's matching at this power
 cannot hold the edge spread alone.
