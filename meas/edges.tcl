@@ -69,23 +69,31 @@ proc meas::crossings {t v level args} {
 }
 
 # mean frequency over rising edges, (n-1)/(last-first)
+# With -group N only the largest whole number of groups of N intervals
+# counts, so a pattern that repeats every N edges (the combiner's four paths)
+# does not bias a short window.
 proc meas::frequency {t v level args} {
-    set options [options frequency $args {after -Inf before Inf min_edges 8}]
+    set options [options frequency $args {after -Inf before Inf min_edges 8 group 1}]
     number level $level
     lassign [Window $options] after before
     set least [count -min_edges [dict get $options min_edges] 2]
+    set group [count -group [dict get $options group] 1]
     check_waveform frequency $t $v
     set edges [Crossings $t $v $level rise $after $before]
     set found [llength $edges]
+    set where [WindowText $after $before]
     if {$found < $least} {
-        set where [WindowText $after $before]
         error "only $found rising edges through $level$where, need at least $least"
     }
-    set span [expr {[lindex $edges end] - [lindex $edges 0]}]
+    set intervals [expr {($found - 1) / $group * $group}]
+    if {$intervals < 1} {
+        error "only [expr {$found - 1}] intervals through $level$where, fewer than one group of $group"
+    }
+    set span [expr {[lindex $edges $intervals] - [lindex $edges 0]}]
     if {$span <= 0} {
         error "rising edges span no time"
     }
-    return [expr {($found - 1) / $span}]
+    return [expr {$intervals / $span}]
 }
 
 # Edges within 1 fs before the reference still count, so a reference

@@ -118,6 +118,48 @@ test edges-2.11 {a window that ends before it starts fails} -body {
     meas::crossings $grid [meas_clock $grid 1e-9 0.3e-9] 0.6 -after 5e-9 -before 4e-9
 } -returnCodes error -result {-before 4e-9 must be later than -after 5e-9}
 
+# rising edges at the given times, 0.3 ns pulses
+proc meas_pulses {edges} {
+    set t {0}
+    set v {0}
+    foreach edge $edges {
+        lappend t [expr {$edge - 1e-12}] [expr {$edge + 1e-12}] [expr {$edge + 0.3e-9}] [expr {$edge + 0.302e-9}]
+        lappend v 0 1 1 0
+    }
+    return [list $t $v]
+}
+
+# four paths, one of them 0.4 ns longer, starting on either side of it
+proc meas_paths {first count} {
+    set edges {}
+    set time 1e-9
+    for {set n 0} {$n < $count} {incr n} {
+        lappend edges $time
+        set time [expr {$time + (($n + $first) % 4 == 3 ? 1.4e-9 : 1e-9)}]
+    }
+    return $edges
+}
+
+test edges-2.12 {-group 4 reads whole periods of a four-path pattern} -body {
+    lassign [meas_pulses [meas_paths 0 11]] t v
+    list [meas::frequency $t $v 0.5] [meas::frequency $t $v 0.5 -group 4]
+} -match near -result {{0.9259259e9 0.9090909e9} 1e3}
+
+test edges-2.13 {-group 4 starting at the long interval} -body {
+    lassign [meas_pulses [meas_paths 3 11]] t v
+    list [meas::frequency $t $v 0.5] [meas::frequency $t $v 0.5 -group 4]
+} -match near -result {{0.8928571e9 0.9090909e9} 1e3}
+
+test edges-2.14 {fewer intervals than one group fail} -body {
+    lassign [meas_pulses [meas_paths 0 9]] t v
+    meas::frequency $t $v 0.5 -group 9
+} -returnCodes error -result {only 8 intervals through 0.5, fewer than one group of 9}
+
+test edges-2.15 {-group 0 fails} -body {
+    lassign [meas_pulses [meas_paths 0 9]] t v
+    meas::frequency $t $v 0.5 -group 0
+} -returnCodes error -result {-group must be an integer of at least 1, got "0"}
+
 # combined-edge intervals
 proc comb_edges {first lengths groups {before 2}} {
     set edges {}

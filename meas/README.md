@@ -8,7 +8,7 @@ Tcl measurement package for the DCO benches (`package require meas 1.0`, namespa
 | `vector raw name` | one vector, name in any case, with or without `v(...)` |
 | `value_at t v time` | linear interpolation at one time |
 | `crossings t v level ?-rise\|-fall\|-both? ?-after T? ?-before T?` | interpolated crossing times, rising by default |
-| `frequency t v level ?-after T? ?-before T? ?-min_edges N?` | mean frequency in Hz over rising edges, N defaults to 8 |
+| `frequency t v level ?-after T? ?-before T? ?-min_edges N? ?-group G?` | mean frequency in Hz over rising edges, N defaults to 8; over whole groups of G intervals, G defaults to 1 |
 | `intervals edges ?-reference T? ?-min_groups N?` | mean of each of the four combined-edge paths, N defaults to 4 |
 | `spread values` | max minus min |
 | `startup t diffs t_enable ?-min_swing V? ?-periods N?` | start-up time in seconds, defaults 0.1 V and 4 periods |
@@ -17,7 +17,7 @@ Tcl measurement package for the DCO benches (`package require meas 1.0`, namespa
 
 `read_raw` takes binary and ASCII files, and the last plot when a file holds several. Repeated variable names are an error, unless `-repeats drop` is given, which leaves every repeated name out (ngspice's noise summary names some flicker terms twice). Complex plots are read as their real part (the `flags` entry still says `complex`). A file that is missing or empty, a header that does not parse or whose variable count is wrong, data shorter than the point count, and values that are not finite numbers are all errors.
 
-`-after` and `-before` bound a time window, so one record with stepped codes gives a frequency for each code. `crossings` fails when there is no crossing in the window, and `frequency` fails below its edge count, because a frequency from two or three edges of a ring that is still settling looks plausible and is wrong.
+`-after` and `-before` bound a time window, so one record with stepped codes gives a frequency for each code. `crossings` fails when there is no crossing in the window, and `frequency` fails below its edge count, because a frequency from two or three edges of a ring that is still settling looks plausible and is wrong. The four combined-edge intervals of rf_out differ by several picoseconds even without mismatch, so the benches read rf_out with `-group 4`, over whole ring periods.
 
 `intervals` takes rising edges of `comb` at or after the reference (an edge of the timing phase 0), labels interval n as path n mod 4 and averages whole groups of four only.
 
