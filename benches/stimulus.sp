@@ -4,7 +4,7 @@
 * the code sets the second and third codes and their times.
 .param coarse_code=8 medium_code=32 trim_code0=32 trim_code4=32 trim_code8=32 trim_code12=32
 .param coarse_code1=0 medium_code1=0 coarse_code2=0 medium_code2=0 t_code1=1 t_code2=2
-.param t_enable=10n t_disable=1 t_reenable=2
+.param t_enable=10n t_disable=1 t_reenable=2 en_held=0
 .param supply_start=1 t_ramp=1p en_start=1 vring_start=0.6
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
@@ -27,12 +27,13 @@ xref vdd iref bench_reference
 * en high, where the ring rests balanced. En falls at 0.1 ns, the kicks latch
 * the ring once vring has fallen to the base-current level (6 ns at ss_cold),
 * and the DCO is enabled from that state at t_enable.
+* en_held=1 keeps en high from the DC point (settled.sp).
 * The balanced ring draws little current, so at that DC point vring would climb
 * towards vdd and push the DAC into triode, and the DAC's gate capacitance
-* would then kick the filtered bias on the way back. vring is held at 0.6 V
-* for the DC point only.
+* would then kick the filtered bias on the way back. vring is held at
+* vring_start (0.6 V unless a bench sets it) for the DC point only.
 .ic v(xdut.vring)={vring_start}
-ven en_drive 0 pwl(0 {vdd*en_start} 0.1n {vdd*en_start} 0.15n 0 {t_enable} 0 {t_enable+50p} {vdd} {t_disable} {vdd} {t_disable+50p} 0 {t_reenable} 0 {t_reenable+50p} {vdd})
+ven en_drive 0 pwl(0 {vdd*en_start} 0.1n {vdd*en_start} 0.15n {vdd*en_held} {t_enable} {vdd*en_held} {t_enable+50p} {vdd} {t_disable} {vdd} {t_disable+50p} 0 {t_reenable} 0 {t_reenable+50p} {vdd})
 ren en_drive en 1k
 
 * code bits, each through 1 kOhm
