@@ -7,10 +7,12 @@ namespace eval dco {
     variable count 0
 }
 
-# Write a deck that holds the corner's header and cells, the DUT and its
-# stimulus, then the given .params; run it and return the raw file's data.
-# Every run has its own deck and raw file.
-proc dco::run {name params stop {save {v(rf_out) v(ro_clk) i(vsupply)}}} {
+# Write a deck that holds the corner's header and cells, the DUT, its
+# stimulus and the settled start, then the given .params; run it and return
+# the raw file's data. Unless find_vring is 0, a first 8 ns run from the
+# vring_start in params finds vring's running value, and the run that is
+# written starts there. Every run has its own deck and raw file.
+proc dco::run {name params stop {save {v(rf_out) v(ro_clk) v(xdut.vring) i(vsupply)}} {find_vring 1}} {
     variable benches
     variable count
     incr count
@@ -21,11 +23,17 @@ proc dco::run {name params stop {save {v(rf_out) v(ro_clk) i(vsupply)}}} {
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".include [file join $benches stimulus.sp]" \
-        ".include [file join $benches dut.sp]"]
+        ".include [file join $benches dut.sp]" \
+        ".include [file join $benches settled.sp]"]
     dict for {key value} $params {
         lappend lines ".param $key=$value"
     }
-    lappend lines ".tran 5p $stop" ".control" "run" "write $raw $save" ".endc" ".end"
+    lappend lines ".tran 5p $stop" ".control"
+    if {$find_vring} {
+        lappend lines "tran 5p 8n" "meas tran vring_run avg v(xdut.vring) from=6n to=8n" \
+            "alterparam vring_start=\$&vring_run" "reset"
+    }
+    lappend lines "run" "write $raw $save" ".endc" ".end"
     set channel [open $deck w]
     puts $channel [join $lines \n]
     close $channel
@@ -42,8 +50,9 @@ proc dco::run {name params stop {save {v(rf_out) v(ro_clk) i(vsupply)}}} {
     return [meas::read_raw $raw]
 }
 
-# output frequency over the settled part of a run, or over a window of it
-proc dco::frequency {raw vdd {settle 22e-9} {before Inf} {edges 16}} {
+# output frequency over whole ring periods, from a time into the run or
+# inside a window of it
+proc dco::frequency {raw vdd {settle 12e-9} {before Inf} {edges 17}} {
     set time [meas::vector $raw time]
-    return [meas::frequency $time [meas::vector $raw rf_out] [expr {$vdd / 2.0}] -after $settle -before $before -min_edges $edges]
+    return [meas::frequency $time [meas::vector $raw rf_out] [expr {$vdd / 2.0}] -after $settle -before $before -min_edges $edges -group 4]
 }

@@ -1,7 +1,7 @@
 * powerup: supply ramped from 0 with en low, the bias filter settling, then enable
 .include stimulus.sp
 .include dut.sp
-.param coarse_code=14 medium_code=6
+.param coarse_code=13 medium_code=56
 
 * Everything starts at 0 V: the supply ramps over 10 us with en low, so the
 * kicks hold the ring from the start. The code and trim lines are driven from

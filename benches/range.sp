@@ -1,26 +1,37 @@
 * range: output frequency at the lowest and the highest code, and at the highest code with every trim at either end
 .include stimulus.sp
 .include dut.sp
-.param coarse_code=0 medium_code=0
+.include settled.sp
+.param coarse_code=0 medium_code=0 vring_start=0.6
 
-.save v(rf_out) v(ro_clk)
+.save v(rf_out) v(ro_clk) v(xdut.vring)
 .save v(xdut.xcombiner.data_b0) v(xdut.xcombiner.data_b1) v(xdut.xcombiner.data_b2) v(xdut.xcombiner.data_b3)
 .save v(xdut.xcombiner.window2) v(xdut.xcombiner.window6) v(xdut.xcombiner.window10) v(xdut.xcombiner.window14)
 .save v(xdut.xcombiner.stop3) v(xdut.xcombiner.stop7) v(xdut.xcombiner.stop11) v(xdut.xcombiner.stop15)
 
-* The highest code needs a shorter record for its 32 output edges. The trim
-* ends only count edges over whole ring periods, so their records are shorter
-* again.
-.tran 5p 48n
+* Each code starts from vring's running value, which a first 8 ns run
+* finds. The lowest code needs the longest record for four ring periods
+* after 12 ns at ss_cold. The trim ends only count edges over whole ring
+* periods, so their records are shorter.
+.tran 5p 26n
 .control
+tran 5p 8n
+meas tran vring_low avg v(xdut.vring) from=6n to=8n
+alterparam vring_start=$&vring_low
+reset
 run
-write range_low.raw v(rf_out)
+write range_low.raw v(rf_out) v(xdut.vring)
 
 alterparam coarse_code=15
 alterparam medium_code=63
+alterparam vring_start=0.75
 reset
-tran 5p 36n
-write range_high.raw v(rf_out) v(ro_clk)
+tran 5p 8n
+meas tran vring_high avg v(xdut.vring) from=6n to=8n
+alterparam vring_start=$&vring_high
+reset
+tran 5p 24n
+write range_high.raw v(rf_out) v(ro_clk) v(xdut.vring)
 
 * every trim code at 63
 alterparam trim_code0=63
@@ -28,7 +39,7 @@ alterparam trim_code4=63
 alterparam trim_code8=63
 alterparam trim_code12=63
 reset
-tran 5p 30n
+tran 5p 20n
 write range_trim63.raw
 
 * every trim code at 0
@@ -37,6 +48,6 @@ alterparam trim_code4=0
 alterparam trim_code8=0
 alterparam trim_code12=0
 reset
-tran 5p 30n
+tran 5p 20n
 write range_trim0.raw
 .endc

@@ -5,10 +5,10 @@ source [file join [file dirname [info script]] dco_run.tcl]
 set target 2.440e9
 set vdd $env(SIGNOFF_VDD)
 
-# vring settles with a time constant of about 3 ns after enable, so the clean
-# runs are read from 16 ns after it
-set stop 36n
-set settle 26e-9
+# Every clean run starts settled and is read over whole ring periods from
+# 12 ns, when the ring's own start has died away
+set stop 24n
+set settle 12e-9
 
 # the code as one number of medium units, coarse unit = 56
 proc units {coarse medium} {expr {56 * $coarse + $medium}}
@@ -19,18 +19,22 @@ proc code_of {units} {
 }
 
 # Seed: one run stepping through three coarse codes at medium 32, each read
-# over seven nanoseconds (two ring periods at least). These frequencies are
-# not fully settled, so they only place the search.
+# over seven nanoseconds (two ring periods at least). A code step kicks the
+# cascode bias as en does, so these frequencies only place the search, and
+# the vring readings give each clean run its first guess.
 set seeds {4 9 14}
-set windows {{16e-9 23e-9} {28e-9 35e-9} {40e-9 47e-9}}
+set windows {{5e-9 12e-9} {17e-9 24e-9} {29e-9 36e-9}}
 set seed_params [dict create coarse_code 4 medium_code 32 coarse_code1 9 medium_code1 32 \
-    coarse_code2 14 medium_code2 32 t_code1 23n t_code2 35n]
-set raw [dco::run tune_seed $seed_params 47n]
+    coarse_code2 14 medium_code2 32 t_code1 12n t_code2 24n vring_start 0.7]
+set raw [dco::run tune_seed $seed_params 36n {v(rf_out) v(xdut.vring)} 0]
+set time [meas::vector $raw time]
 set fit {}
+set ring_fit {}
 foreach coarse $seeds window $windows {
     lassign $window from to
     set frequency [dco::frequency $raw $vdd $from $to 9]
     lappend fit [list [units $coarse 32] $frequency]
+    lappend ring_fit [list [units $coarse 32] [meas::average $time [meas::vector $raw v(xdut.vring)] $from $to]]
     puts [format "seed (%d,32): f = %.6f GHz" $coarse [expr {$frequency / 1e9}]]
 }
 
@@ -64,14 +68,18 @@ if {$guess < 0 || $guess > [units 15 63]} {
     set guess [expr {max(0, min([units 15 63], $guess))}]
 }
 
-# Clean runs, each from its own start: the fit's slope corrects each one
-# until the code repeats. Only these frequencies are reported.
+# Clean runs, each from its own settled start: the fit's slope corrects
+# each one until the code repeats. Only these frequencies are reported.
 set tried {}
 proc run_code {coarse medium} {
-    global tried vdd stop settle
-    set raw [dco::run tune[llength $tried] [dict create coarse_code $coarse medium_code $medium] $stop]
+    global tried vdd stop settle ring_fit
+    set units [units $coarse $medium]
+    set raw [dco::run tune[llength $tried] [dict create coarse_code $coarse medium_code $medium \
+        vring_start [format %.4f [fitted $ring_fit $units]]] $stop]
     set frequency [dco::frequency $raw $vdd $settle]
-    lappend tried [list [units $coarse $medium] $frequency $coarse $medium]
+    set time [meas::vector $raw time]
+    set ring [meas::average $time [meas::vector $raw v(xdut.vring)] $settle [lindex $time end]]
+    lappend tried [list $units $frequency $coarse $medium $ring]
     puts [format "run %d: code (%d,%d) f = %.6f GHz" [llength $tried] $coarse $medium [expr {$frequency / 1e9}]]
     return $frequency
 }
@@ -90,7 +98,7 @@ for {set step 0} {$step < 3} {incr step} {
 set best [lindex [lsort -real -index 0 [lmap point $tried {
     list [expr {abs([lindex $point 1] - $target)}] {*}$point
 }]] 0]
-lassign $best - - frequency coarse medium
+lassign $best - - frequency coarse medium ring
 puts "coarse_code = $coarse"
 puts "medium_code = $medium"
 puts [format "f_out_ghz = %.6f" [expr {$frequency / 1e9}]]
@@ -99,6 +107,7 @@ puts [format "f_out_ghz = %.6f" [expr {$frequency / 1e9}]]
 # inside of the 1.08 to 1.32 V range; the run at the corner's supply is the
 # one that gave f_out_ghz above.
 set other [expr {$vdd + 0.05 > 1.32 ? $vdd - 0.05 : $vdd + 0.05}]
-set pushed [dco::frequency [dco::run pushing [dict create coarse_code $coarse medium_code $medium vdd $other] $stop] $other $settle]
+set pushed [dco::frequency [dco::run pushing [dict create coarse_code $coarse medium_code $medium vdd $other \
+    vring_start [format %.4f $ring]] $stop] $other $settle]
 puts [format "pushing_mhz_per_v = %.3f" [expr {abs($pushed - $frequency) / abs($other - $vdd) / 1e6}]]
 puts "runs = [expr {[llength $tried] + 2}]"

@@ -5,11 +5,11 @@ set offset 1e6
 set boltzmann 1.380649e-23
 
 # frequency-to-current gain from the runs at the main code and eight medium
-# steps above it, each read over 22 to 36 ns
+# steps below it, each read from 12 ns
 set raw [run_raw noise_run]
 set time [meas::vector $raw time]
-set f_before [output_frequency $raw 22e-9 16]
-set f_after [output_frequency [run_raw noise_gain] 22e-9 16]
+set f_before [settled_frequency $raw]
+set f_after [settled_frequency [run_raw noise_gain]]
 # the DAC copies at the DC point, held at the running vring
 set dc [run_raw noise_dc]
 set current [lindex [meas::vector $dc i(vhold)] 0]
@@ -108,7 +108,7 @@ proc level_dbc {noise} {
 # overdrive (vring - 0.35 V) over a noise factor of 1, and f0 the output
 # frequency, since the 4x combiner multiplies the ring's phase.
 set temperature [expr {$env(SIGNOFF_TEMP) + 273.15}]
-set ring [meas::average $time [meas::vector $raw v(xdut.vring)] 22e-9 36e-9]
+set ring [meas::average $time [meas::vector $raw v(xdut.vring)] 12e-9 24e-9]
 puts [format "vring_run_v = %.4f" $ring]
 set power [expr {$current * $ring}]
 set characteristic [expr {$ring - 0.35}]

@@ -1,8 +1,8 @@
 # range: frequency at codes (0,0) and (15,63), and at (15,63) with the trim at both ends
 source [file join [file dirname [info script]] common.tcl]
 
-puts [format "f_lowest_ghz = %.6f" [expr {[output_frequency [run_raw range_low]] / 1e9}]]
-puts [format "f_highest_ghz = %.6f" [expr {[output_frequency [run_raw range_high]] / 1e9}]]
+puts [format "f_lowest_ghz = %.6f" [expr {[settled_frequency [run_raw range_low]] / 1e9}]]
+puts [format "f_highest_ghz = %.6f" [expr {[settled_frequency [run_raw range_high]] / 1e9}]]
 
 # rising rf_out edges per ring period and the smallest swing
 # Edges are counted over whole periods of ro_clk, so full rate reads exactly
@@ -69,7 +69,7 @@ proc leads {raw settle} {
     return [list $close_lead $stop_lead]
 }
 
-set settle 22e-9
+set settle 12e-9
 lassign [trim_end [run_raw range_high] $settle] per_period swing
 puts [format "edges_per_period_trim32 = %.4f" $per_period]
 puts [format "swing_trim32_v = %.4f" $swing]
