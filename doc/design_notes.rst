@@ -697,3 +697,43 @@ sim`` on commit a1bade9). At ss_cold and (15,63) the range bench keeps full
 rate at trim codes 0 and 63 (smallest swing 0.91 V at code 0), and the stop
 leads the data edge by 29 ps at code 0, against 42 ps before the change;
 the range bench prints this lead, and no row bounds it yet.
+
+Frequency read before the bias had settled
+------------------------------------------
+A rising edge of en steers every code unit from its dump to vring. The step
+on the units' steer nodes couples through the cascodes' gate-drain
+capacitance into vbc, whose node carries the gates of every cascode and
+recovers through the 20 uA diode and its 3.5 kOhm resistor with a time
+constant of about 200 ns. The main, tune, range and step benches read the
+frequency 12 to 38 ns after en, inside that tail. At tt the typical code
+(14,6) read 2.4403 GHz 16 to 26 ns after en and 2.4464 GHz from a settled
+start (``signoff sim`` of the main bench on commit b10f88f, extracted core).
+A tail ten times shorter needs ten times the current in the vbc branch, and
+the power row leaves no room for that, so the benches were changed and not
+the circuit.
+
+The benches that read a running figure (main, tune, range, step, headroom
+and noise) now start settled. en is high from the DC point, where the bias
+sits at its settled value, and ``.ic`` sets the ring nodes to the state that
+the kicks leave, so the ring starts on release. vring must start at its own
+running value, because its step kicks vbc in the same way. In single runs at
+tt and (14,6), vring started at 0.70, 0.74 and 0.78 V against its running
+0.734 V moved vbc by +2.6, -0.4 and -3.4 mV and the output by -1.8, +0.3 and
++2.3 MHz. A first 8 ns run in each deck therefore finds vring's running
+value, and the measured run starts there. At ss_cold the first run from a
+rough guess stops 2.7 mV short, about 0.4 MHz at the output. The tune bench
+starts each run from a guess fitted to its seed run, within 2 mV at every
+corner.
+
+The four rising intervals of rf_out differ by up to 6.9 ps without mismatch
+(404.0, 410.5, 410.8 and 409.7 ps at tt), so a short window that ends part
+of the way through a ring period is biased by up to about 0.5 MHz. Every
+frequency is now read over whole ring periods from 12 ns into the run.
+
+Read this way, the search picks (13,56) at tt (2.4400 GHz), and (10,11) at
+ff_hot (2.4398 GHz). At ss_cold (15,63) gives 2.3835 GHz where the tail had
+read 2.3677. Supply pushing reads 16.2, 26.7 and 17.2 MHz/V at tt, ss_cold
+and ff_hot. The headroom at ss_cold reads 0.2564 V where the tail, with the
+DAC current still low, had read 0.2579 V (single ``signoff sim`` runs of each
+bench on commit e3a8310). The project row ``main_settled`` holds the typical
+code's output over the second half of the main bench's record.

@@ -488,3 +488,25 @@ column gives the cases as found, and the fix column says what was then done.
        trim ends (132 and 29 ps at ss_cold, code 0, after the phase loads
        were balanced). No row bounds them.
      - ``range``; listed in ``signoff/pending``.
+
+Findings after the second release
+---------------------------------
+
+Faults found in the landed design after the second release, each with its
+failing case and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LF1
+     - Enable kicks the cascode bias, which recovers in about 200 ns, so
+       (14,6) read 2.4403 GHz 20 ns after en but settles at 2.4464 GHz at tt.
+     - minor
+     - Benches read running figures from a settled start.
+     - ``main_settled``
