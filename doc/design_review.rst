@@ -510,3 +510,10 @@ failing case and what was done.
      - minor
      - Benches read running figures from a settled start.
      - ``main_settled``
+   * - LF2
+     - With en high through power-up the ring can rest latched with every
+       complementary pair equal, and the port table did not say that en
+       must stay low until the bias has settled.
+     - minor
+     - The port table says so.
+     - No bench ties en high.

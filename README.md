@@ -114,7 +114,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | iref | in | 20 uA reference, pushed into the pin |
-| en | in | enable; low holds the ring latched on the base current |
+| en | in | enable. Hold it low while vdd rises and until the bias has settled (the powerup bench raises it 230 us after its ramp). Low holds the ring latched on the base current. The ring starts only from a rising edge: with en high through power-up it can rest latched with every complementary pair equal, and it does not start until en is pulsed low |
 | coarse[3:0] | in | coarse code, 56 medium steps a coarse step |
 | medium[5:0] | in | medium code |
 | trim[23:0] | in | edge trim, four 6-bit codes (mid code 32), see below |
