@@ -5,7 +5,7 @@
 .param coarse_code=15 medium_code=63 vring_start=0.75
 
 * from vring's running value, found by a first 8 ns run
-.tran 5p 24n
+.tran 5p 20n
 .control
 tran 5p 8n
 meas tran vring_first avg v(xdut.vring) from=6n to=8n

@@ -5,7 +5,7 @@
 .param coarse_code=13 medium_code=56 vring_start=0.73
 
 * from vring's running value, found by a first 8 ns run
-.tran 5p 36n
+.tran 5p 32n
 .control
 tran 5p 8n
 meas tran vring_first avg v(xdut.vring) from=6n to=8n

@@ -35,9 +35,9 @@ vring_step ring_step 0 {vring_hold}
 
 vnoise_in noise_in 0 dc 0 ac 1
 
-* Both runs of the whole DCO start from vring's running value, found by a
-* first 8 ns run.
-.tran 5p 24n
+* The main code starts from vring's running value, which a first 8 ns run
+* finds, and the gain run from the main code's, within 1 mV of its own.
+.tran 5p 22n
 .control
 tran 5p 8n
 meas tran vring_first avg v(xdut.vring) from=6n to=8n
@@ -46,8 +46,9 @@ reset
 run
 write noise_run.raw v(rf_out) v(xdut.vring)
 * the noise copies held at the running vring
-meas tran vring_run avg v(xdut.vring) from=12n to=24n
+meas tran vring_run avg v(xdut.vring) from=12n to=22n
 alterparam vring_hold = $&vring_run
+alterparam vring_start = $&vring_run
 reset
 op
 write noise_dc.raw i(vhold) i(vring_step)
@@ -59,10 +60,6 @@ setplot previous
 write noise_devices.raw all
 alterparam gain_shift = -8
 reset
-tran 5p 8n
-meas tran vring_gain avg v(xdut.vring) from=6n to=8n
-alterparam vring_start=$&vring_gain
-reset
-tran 5p 24n
+run
 write noise_gain.raw v(rf_out) v(xdut.vring)
 .endc

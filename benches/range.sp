@@ -9,10 +9,12 @@
 .save v(xdut.xcombiner.window2) v(xdut.xcombiner.window6) v(xdut.xcombiner.window10) v(xdut.xcombiner.window14)
 .save v(xdut.xcombiner.stop3) v(xdut.xcombiner.stop7) v(xdut.xcombiner.stop11) v(xdut.xcombiner.stop15)
 
-* Each code starts from vring's running value, which a first 8 ns run
-* finds. The lowest code needs the longest record for four ring periods
-* after 12 ns at ss_cold. The trim ends only count edges over whole ring
-* periods, so their records are shorter.
+* The lowest code starts from vring's running value, which a first 8 ns run
+* finds, and the highest code 86 mV above the lowest code's, within 4 mV of
+* its own at every corner. The lowest code needs the longest record for four
+* ring periods after 12 ns at ss_cold. The trim ends start from the highest
+* code's vring and only count edges over whole ring periods, so their records
+* are shorter.
 .tran 5p 26n
 .control
 tran 5p 8n
@@ -21,17 +23,17 @@ alterparam vring_start=$&vring_low
 reset
 run
 write range_low.raw v(rf_out) v(xdut.vring)
+meas tran vring_low_run avg v(xdut.vring) from=12n to=26n
+let vring_guess = vring_low_run + 0.086
 
 alterparam coarse_code=15
 alterparam medium_code=63
-alterparam vring_start=0.75
+alterparam vring_start=$&vring_guess
 reset
-tran 5p 8n
-meas tran vring_high avg v(xdut.vring) from=6n to=8n
-alterparam vring_start=$&vring_high
-reset
-tran 5p 24n
+tran 5p 22n
 write range_high.raw v(rf_out) v(ro_clk) v(xdut.vring)
+meas tran vring_high_run avg v(xdut.vring) from=12n to=22n
+alterparam vring_start=$&vring_high_run
 
 * every trim code at 63
 alterparam trim_code0=63

@@ -5,8 +5,8 @@
 * DC point, where the bias sits at its settled value, and set the ring nodes
 * to the state that the kicks leave, so the ring starts on release. vring
 * must start at its running value, because its step kicks the bias in the
-* same way: each deck finds that value with a first 8 ns run and passes it in
-* vring_start.
+* same way, so each bench finds that value (a first 8 ns run, or a run
+* before) and passes it in vring_start.
 .param en_held=1
 
 * kicked state: p0 to p7 and p15 low, the rest at vring

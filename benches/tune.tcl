@@ -5,9 +5,10 @@ source [file join [file dirname [info script]] dco_run.tcl]
 set target 2.440e9
 set vdd $env(SIGNOFF_VDD)
 
-# Every clean run starts settled and is read over whole ring periods from
-# 12 ns, when the ring's own start has died away
-set stop 24n
+# Every clean run starts settled, with vring at a guess fitted to the seed
+# run, and is read over whole ring periods from 12 ns, when the ring's own
+# start has died away
+set stop 22n
 set settle 12e-9
 
 # the code as one number of medium units, coarse unit = 56
@@ -74,8 +75,8 @@ set tried {}
 proc run_code {coarse medium} {
     global tried vdd stop settle ring_fit
     set units [units $coarse $medium]
-    set raw [dco::run tune[llength $tried] [dict create coarse_code $coarse medium_code $medium \
-        vring_start [format %.4f [fitted $ring_fit $units]]] $stop]
+    set raw [dco::settled_run tune[llength $tried] [dict create coarse_code $coarse medium_code $medium] \
+        [fitted $ring_fit $units] $stop $settle]
     set frequency [dco::frequency $raw $vdd $settle]
     set time [meas::vector $raw time]
     set ring [meas::average $time [meas::vector $raw v(xdut.vring)] $settle [lindex $time end]]
@@ -107,7 +108,7 @@ puts [format "f_out_ghz = %.6f" [expr {$frequency / 1e9}]]
 # inside of the 1.08 to 1.32 V range; the run at the corner's supply is the
 # one that gave f_out_ghz above.
 set other [expr {$vdd + 0.05 > 1.32 ? $vdd - 0.05 : $vdd + 0.05}]
-set pushed [dco::frequency [dco::run pushing [dict create coarse_code $coarse medium_code $medium vdd $other \
-    vring_start [format %.4f $ring]] $stop] $other $settle]
+set pushed [dco::frequency [dco::settled_run pushing [dict create coarse_code $coarse medium_code $medium vdd $other] \
+    $ring $stop $settle] $other $settle]
 puts [format "pushing_mhz_per_v = %.3f" [expr {abs($pushed - $frequency) / abs($other - $vdd) / 1e6}]]
-puts "runs = [expr {[llength $tried] + 2}]"
+puts "runs = $dco::count"

@@ -108,7 +108,7 @@ proc level_dbc {noise} {
 # overdrive (vring - 0.35 V) over a noise factor of 1, and f0 the output
 # frequency, since the 4x combiner multiplies the ring's phase.
 set temperature [expr {$env(SIGNOFF_TEMP) + 273.15}]
-set ring [meas::average $time [meas::vector $raw v(xdut.vring)] 12e-9 24e-9]
+set ring [meas::average $time [meas::vector $raw v(xdut.vring)] 12e-9 [lindex $time end]]
 puts [format "vring_run_v = %.4f" $ring]
 set power [expr {$current * $ring}]
 set characteristic [expr {$ring - 0.35}]
