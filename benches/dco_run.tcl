@@ -50,17 +50,17 @@ proc dco::run {name params stop {save {v(rf_out) v(ro_clk) v(xdut.vring) i(vsupp
     return [meas::read_raw $raw]
 }
 
-# A run from a settled start with vring started at a guess. A guess more than
-# 3 mV from the running value that the run then shows kicks the bias by more
-# than 0.5 MHz at the output at ss_cold, so the run is repeated from that
-# value.
+# A run from a settled start with vring started at a guess. A guess 0.5 mV
+# from the running value that the run then shows moves the output by about
+# 0.08 MHz at ss_cold, 1.6 MHz/V of pushing over 50 mV, so a run that started
+# further off is repeated from that value.
 proc dco::settled_run {name params guess stop {settle 12e-9}} {
     set raw [run $name [dict merge $params [dict create vring_start [format %.4f $guess]]] $stop \
         {v(rf_out) v(ro_clk) v(xdut.vring) i(vsupply)} 0]
     set time [meas::vector $raw time]
     set ring [meas::vector $raw v(xdut.vring)]
     set running [meas::average $time $ring $settle [lindex $time end]]
-    if {abs([lindex $ring 0] - $running) > 3e-3} {
+    if {abs([lindex $ring 0] - $running) > 0.5e-3} {
         puts [format "run %s: vring started %.1f mV from its running value, run again from it" \
             $name [expr {([lindex $ring 0] - $running) * 1e3}]]
         set raw [run ${name}_again [dict merge $params [dict create vring_start [format %.4f $running]]] $stop \

@@ -5,9 +5,8 @@ source [file join [file dirname [info script]] dco_run.tcl]
 set target 2.440e9
 set vdd $env(SIGNOFF_VDD)
 
-# Every clean run starts settled, with vring at a guess fitted to the seed
-# run, and is read over whole ring periods from 12 ns, when the ring's own
-# start has died away
+# Every clean run starts settled and is read over whole ring periods from
+# 12 ns, when the ring's own start has died away
 set stop 22n
 set settle 12e-9
 
@@ -70,13 +69,22 @@ if {$guess < 0 || $guess > [units 15 63]} {
 }
 
 # Clean runs, each from its own settled start: the fit's slope corrects
-# each one until the code repeats. Only these frequencies are reported.
+# each one until the code repeats. Only these frequencies are reported. The
+# first run finds its vring with a first 8 ns run from the seed fit's, and
+# each later one starts from the run before, moved along the fit.
 set tried {}
 proc run_code {coarse medium} {
     global tried vdd stop settle ring_fit
     set units [units $coarse $medium]
-    set raw [dco::settled_run tune[llength $tried] [dict create coarse_code $coarse medium_code $medium] \
-        [fitted $ring_fit $units] $stop $settle]
+    set name tune[llength $tried]
+    set params [dict create coarse_code $coarse medium_code $medium]
+    if {![llength $tried]} {
+        set raw [dco::run $name [dict merge $params [dict create vring_start [format %.4f [fitted $ring_fit $units]]]] $stop]
+    } else {
+        lassign [lindex $tried end] before - - - ring
+        set guess [expr {$ring + [fitted $ring_fit $units] - [fitted $ring_fit $before]}]
+        set raw [dco::settled_run $name $params $guess $stop $settle]
+    }
     set frequency [dco::frequency $raw $vdd $settle]
     set time [meas::vector $raw time]
     set ring [meas::average $time [meas::vector $raw v(xdut.vring)] $settle [lindex $time end]]
