@@ -719,11 +719,15 @@ the kicks leave, so the ring starts on release. vring must start at its own
 running value, because its step kicks vbc in the same way. In single runs at
 tt and (14,6), vring started at 0.70, 0.74 and 0.78 V against its running
 0.734 V moved vbc by +2.6, -0.4 and -3.4 mV and the output by -1.8, +0.3 and
-+2.3 MHz. A first 8 ns run in each deck therefore finds vring's running
-value, and the measured run starts there. At ss_cold the first run from a
-rough guess stops 2.7 mV short, about 0.4 MHz at the output. The tune bench
-starts each run from a guess fitted to its seed run, within 2 mV at every
-corner.
++2.3 MHz. Each measured run therefore starts from vring's running value,
+found by a first 8 ns run or taken from the run before. The range bench
+starts its highest code 86 mV above the lowest code's running vring and the
+step bench medium 63 6.5 mV above medium 0's. The tune bench starts its
+first clean run from a guess fitted to its seed run (within 2 mV at every
+corner) and a first 8 ns run, and each later run from the run before, which
+it repeats from the running value when the start was more than 0.5 mV off.
+Every other reading fails beyond 10 mV. At ss_cold a first run from a rough
+guess stops 2.7 mV short, about 0.4 MHz at the output.
 
 The four rising intervals of rf_out differ by up to 6.9 ps without mismatch
 (404.0, 410.5, 410.8 and 409.7 ps at tt), so a short window that ends part
@@ -736,4 +740,33 @@ read 2.3677. Supply pushing reads 16.2, 26.7 and 17.2 MHz/V at tt, ss_cold
 and ff_hot. The headroom at ss_cold reads 0.2564 V where the tail, with the
 DAC current still low, had read 0.2579 V (single ``signoff sim`` runs of each
 bench on commit e3a8310). The project row ``main_settled`` holds the typical
-code's output over the second half of the main bench's record.
+code's output from 22 to 32 ns into the main bench's record.
+
+Settled benches over the CI budget
+----------------------------------
+The first whole CI run with the settled start (run J, a clean clone of
+commit 383e766) took 331.4 CPU-minutes and 52.9 minutes on 8 cores. Run H
+had taken 126.6 CPU-minutes and 22.4 minutes on another machine. Every
+nanosecond of the reworked benches' records now oscillates, where the old
+records spent their first 10 ns latched, so a first 8 ns run before each
+measured run made those benches cost more than before. The second code of
+the range and step benches now starts from the first code's running vring
+plus a fixed offset, the tune bench starts later runs from the run before,
+and the records are 20 to 26 ns. On the same machine and at the same time,
+at tt, the tune, range, step and headroom benches then took 2842 s against
+3566 s for the same benches before the settled start (commit a273ed4).
+
+The tune bench first started every clean run from its seed-fit guess alone.
+In run K (commit 7e170b2) that guess was 1.9 mV low at ss_cold, and the
+pushing read 21.0 MHz/V against 26.7 from a start within 0.3 mV, because at
+ss_cold 1 mV of start moves the output by about 0.16 MHz. The first clean
+run now takes a first 8 ns run, and a later run that starts more than
+0.5 mV off is repeated.
+
+In run M (a clean clone of commit d02159c) the tune bench read 16.2, 26.4
+and 17.2 MHz/V at tt, ss_cold and ff_hot, with no run repeated. Run M took
+310.2 CPU-minutes and 46.7 minutes on 8 cores, on the machine of runs J and
+K, over the 200 CPU-minutes and 30 minutes of the CI budget in "Ring DCO
+architecture", section Benches. Of its 17937 s of bench runs, 7829 s went to
+benches that the settled start did not touch (spread, startup, powerup and
+the ring bench). This is listed in ``signoff/pending``.

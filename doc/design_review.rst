@@ -517,3 +517,10 @@ failing case and what was done.
      - minor
      - The port table says so.
      - No bench ties en high.
+   * - LF3
+     - The port table gave iref as a 20 uA reference alone, but every code
+       and figure is taken with a 20 uA source with 20 MOhm from vdd, which
+       pushes slightly more current, and the output follows it.
+     - minor
+     - The port table names the benches' source.
+     - Documents only.

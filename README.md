@@ -30,36 +30,42 @@ the same wire as its twin.
 
 ## Results
 
-Every transistor figure below comes from run H, `.ci/run` on a clean clone of
-commit a1bade9 with an empty HOME and nothing beside it: `signoff run` on
-`signoff/ring_core.toml` and `signoff/dco.toml`. In run H the power-up bench
-stopped at ss_cold on ngspice's time step, so commit 5ee2751 tightened that
-bench's truncation tolerance, and its two rows come from `signoff sim` of the
-power-up bench on 5ee2751 at each corner. The ring core is extracted
+Every transistor figure below comes from run M, `.ci/run` on a clean clone of
+commit d02159c with an empty HOME and nothing beside it: `signoff run` on
+`signoff/ring_core.toml` and `signoff/dco.toml`. The ring core is extracted
 from its layout in every bench, and the bias, DAC, combiner and buffer are
 simulated from their schematics, so "extracted core" in the table means
 exactly that. Codes found by the search stand beside their frequencies.
 
+Frequencies, power, pushing and the headroom are read once the bias has
+settled. A rising edge of en kicks the cascode bias, which takes about
+200 ns to recover, so these benches keep en high from the DC point and
+release the ring from the state that the kicks leave, with vring at its
+running value (`benches/settled.sp`). They read rf_out over whole ring
+periods from 12 ns into the run. The start-up rows are timed from a rising
+edge of en.
+
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Note |
 |---|---|---|---|---|---|---|
-| main_typical, output at (14,6) | 2.438 to 2.442 GHz | 2.4403 |  |  | extracted core |  |
+| main_typical, output at (13,56) | 2.438 to 2.442 GHz | 2.4400 |  |  | extracted core |  |
+| main_settled (project), 22 to 32 ns into the main record | 2.438 to 2.442 GHz | 2.4400 |  |  | extracted core |  |
 | power at 2.44 GHz | at most 4 mW | 3.86 |  |  | extracted core |  |
-| main_every_corner, after the search | 2.438 to 2.442 GHz | 2.4403 (14,6) | 2.3677 (15,63) | 2.4395 (10,11) | extracted core | ss_cold unmet |
-| range_lowest_code, (0,0) | at most 2.402 GHz | 1.537 | 1.401 | 1.724 | extracted core |  |
-| range_highest_code, (15,63) | at least 2.480 GHz | 2.557 | 2.367 | 2.818 | extracted core | ss_cold unmet |
-| medium_step at coarse 8 | 0.5 to 1.8 MHz | 1.116 | 1.084 | 1.194 | extracted core |  |
-| supply_pushing | at most 80 MHz/V | 18.8 | 15.5 | 16.6 | extracted core | ss_cold at (15,63) |
+| main_every_corner, after the search | 2.438 to 2.442 GHz | 2.4400 (13,56) | 2.3835 (15,63) | 2.4398 (10,11) | extracted core | ss_cold unmet |
+| range_lowest_code, (0,0) | at most 2.402 GHz | 1.538 | 1.404 | 1.724 | extracted core |  |
+| range_highest_code, (15,63) | at least 2.480 GHz | 2.566 | 2.384 | 2.820 | extracted core | ss_cold unmet |
+| medium_step at coarse 8 | 0.5 to 1.8 MHz | 1.130 | 1.085 | 1.202 | extracted core |  |
+| supply_pushing, at the searched code | at most 80 MHz/V | 16.2 | 26.4 | 17.2 | extracted core | ss_cold at (15,63) |
 | startup | at most 20 ns | 0.29 | 0.33 | 0.25 | extracted core | ff_hot at -20 C: 0.29 |
-| dac_headroom at 1.08 V | at least 0.25 V | 0.337 | 0.258 | 0.431 | extracted core |  |
-| edge_spread, 10 mismatch samples | at most 5 ps | 0.35 to 1.95 |  |  | extracted core |  |
+| dac_headroom at 1.08 V | at least 0.25 V | 0.336 | 0.256 | 0.430 | extracted core |  |
+| edge_spread, 10 mismatch samples | at most 5 ps | 0.35 to 1.10 |  |  | extracted core |  |
 | phase_noise (stretch, estimate from .noise) | at most -85 dBc/Hz | -86.9 |  |  | extracted core | gain from two runs |
 | dac_compliance (project) | at least 0.99 | 0.9980 | 0.9987 | 0.9964 | extracted core |  |
 | trim_ends_full_rate (project) | 4 edges a ring period | 4 | 4 | 4 | extracted core | (15,63), every trim code at 0 and at 63 |
 | kick_pair (project) | at least 0.5 | 0.882 | 0.858 | 0.867 | extracted core |  |
 | code_step (project) | at most 3 ns | 2.64 | 1.20 | 0.73 | extracted core |  |
 | restart (project) | at most 20 ns | 1.22 | 0.20 | 0.21 | extracted core |  |
-| powerup_start (project) | at most 20 ns | 0.33 | 0.36 | 0.28 | extracted core | signoff sim on the same circuits |
-| bias_settling (project) | at most 40 us | 21.1 | 27.8 | 13.9 | extracted core | signoff sim on the same circuits |
+| powerup_start (project) | at most 20 ns | 0.34 | 0.37 | 0.29 | extracted core |  |
+| bias_settling (project) | at most 40 us | 21.1 | 27.8 | 13.9 | extracted core |  |
 | code_step_count (project) | at most 1 count | 0.23 | 0.54 | 0.18 | schematic | bias and DAC alone |
 | ring_core startup, core alone on 250 uA | at most 20 ns | 0.26 | 0.29 | 0.21 | extracted core | ring bench, 369.7 MHz at ss_cold |
 | phase_rise_skew (project, ring core) | at most 12 ps | 7.5 | 9.2 | 7.6 | extracted core | no mismatch |
@@ -67,27 +73,31 @@ exactly that. Codes found by the search stand beside their frequencies.
 
 Rows not met stand in `signoff/pending` with their reasons, and so do the
 model, calibration and flow rows that have no bench yet. The slow corner is
-still the open problem: at ss_cold the highest code gives 2.367 GHz with vring
-at the 0.83 V that the DAC headroom allows, so neither 2.44 GHz nor 2.48 GHz
+still the open problem: at ss_cold the highest code gives 2.384 GHz with vring
+at the 0.82 V that the DAC headroom allows, so neither 2.44 GHz nor 2.48 GHz
 is reachable there. Four attempts and what limits the ring are in the design
 notes and in `signoff/pending`; most of a ring node's load is device charge,
-not wire. The edge trim meets the edge-spread row, but its falling edges are
-not trimmed yet (review case SR2), and its range covers about +-3.5 sigma of
-the untrimmed edge error at tt rather than +-4 sigma.
+not wire. The edge trim meets the edge-spread row at tt, the one corner where
+its bench runs, but its falling edges are not trimmed yet (review case SR2),
+and its range covers about +-3.5 sigma of the untrimmed edge error at tt
+rather than +-4 sigma.
 
 The drawn core alone (`signoff/ring_core.toml`) is DRC clean and LVS matched
-in run H, starts within 0.3 ns at every corner on the ring bench, and its
+in run M, starts within 0.3 ns at every corner on the ring bench, and its
 planted layout fault (two phase outputs of each odd restorer swapped) is
-caught by LVS. The planted circuit fault `no_kick` is caught by `kick_pair`
-in the same run. Run H took 22.4 minutes on 8 cores and 126.6 CPU-minutes
-for the whole CI as `.ci/run` prints it, with a trim record running beside
-it on one core; its benches add up to 133 minutes of single-threaded runs.
+caught by LVS. The planted circuit fault `no_kick` is caught by `kick_pair` in
+the same run. Run M took 46.7 minutes on 8 cores and 310.2 CPU-minutes for the
+whole CI as `.ci/run` prints it, and its benches add up to 299 minutes of
+single-threaded runs. That is over the budget of "Ring DCO architecture",
+section Benches (30 minutes on 8 cores, at most 200 CPU-minutes), so a 2-core
+machine of this speed would not finish inside CI's 120 minutes; the item
+stands in `signoff/pending`.
 
 ## Running it
 
 | Command | What it does |
 |---|---|
-| `make sim` | The main job: the whole DCO at tt, started by enable, prints `f_out_ghz` and `power_mw` |
+| `make sim` | The main job: the whole DCO at tt from a settled start, prints `f_out_ghz` and `power_mw` |
 | `make` | Netlists of the schematics, and the drawn core's GDS and LVS netlist (`make layout`) |
 | `make test` | The tcltest suites of `meas/`, then `signoff run` on `signoff/ring_core.toml` and `signoff/dco.toml` |
 | `make skewed` | The crossed-corner sweep (sf and fs at -20 and 85 C and 1.08 and 1.32 V, ss with bcs and ff with wcs passives, both extreme codes), recorded in `doc/skewed.rst` |
@@ -113,7 +123,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 | Port | Dir | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iref | in | 20 uA reference, pushed into the pin |
+| iref | in | 20 uA reference, pushed into the pin. The DCO's codes and figures in this README are taken with a 20 uA source that has 20 MOhm in parallel from vdd, which puts slightly more than 20 uA into the pin, and the output at a fixed code follows the reference current |
 | en | in | enable. Hold it low while vdd rises and until the bias has settled (the powerup bench raises it 230 us after its ramp). Low holds the ring latched on the base current. The ring starts only from a rising edge: with en high through power-up it can rest latched with every complementary pair equal, and it does not start until en is pulsed low |
 | coarse[3:0] | in | coarse code, 56 medium steps a coarse step |
 | medium[5:0] | in | medium code |
