@@ -518,9 +518,9 @@ failing case and what was done.
      - The port table says so.
      - No bench ties en high.
    * - LF3
-     - The port table gave iref as a 20 uA reference alone, but every code
-       and figure is taken with a 20 uA source with 20 MOhm from vdd, which
-       pushes slightly more current, and the output follows it.
+     - The port table gave iref as 20 uA, but every code and figure is
+       taken with 20 MOhm from vdd beside the source, slightly more current,
+       which the output follows.
      - minor
      - The port table names the benches' source.
      - Documents only.
