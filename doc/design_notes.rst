@@ -769,4 +769,7 @@ and 17.2 MHz/V at tt, ss_cold and ff_hot, with no run repeated. Run M took
 K, over the 200 CPU-minutes and 30 minutes of the CI budget in "Ring DCO
 architecture", section Benches. Of its 17937 s of bench runs, 7829 s went to
 benches that the settled start did not touch (spread, startup, powerup and
-the ring bench). This is listed in ``signoff/pending``.
+the ring bench). This is listed in ``signoff/pending``. Listing the longest
+benches first in ``signoff/dco.toml`` (commit 7805167) did not change the
+order in which signoff started them in the whole CI run of that commit, so
+commit d02159c put them back in their first order.

@@ -88,10 +88,8 @@ planted layout fault (two phase outputs of each odd restorer swapped) is
 caught by LVS. The planted circuit fault `no_kick` is caught by `kick_pair` in
 the same run. Run M took 46.7 minutes on 8 cores and 310.2 CPU-minutes for the
 whole CI as `.ci/run` prints it, and its benches add up to 299 minutes of
-single-threaded runs. That is over the budget of "Ring DCO architecture",
-section Benches (30 minutes on 8 cores, at most 200 CPU-minutes), so a 2-core
-machine of this speed would not finish inside CI's 120 minutes; the item
-stands in `signoff/pending`.
+single-threaded runs. That is over the CI budget of "Ring DCO architecture",
+section Benches; `signoff/pending` (ci_budget) gives each bench's share.
 
 ## Running it
 
