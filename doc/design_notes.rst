@@ -772,4 +772,7 @@ benches that the settled start did not touch (spread, startup, powerup and
 the ring bench). This is listed in ``signoff/pending``. Listing the longest
 benches first in ``signoff/dco.toml`` (commit 7805167) did not change the
 order in which signoff started them in the whole CI run of that commit, so
-commit d02159c put them back in their first order.
+commit d02159c put them back in their first order. Run N, a clean clone of
+commit c254ea0 with the same benches, gave the same figures in 200.5
+CPU-minutes and 31.4 minutes on the same machine at another time, so run M
+took about 1.55 times the CPU time of run N for the same work.
