@@ -88,10 +88,10 @@ planted layout fault (two phase outputs of each odd restorer swapped) is
 caught by LVS. The planted circuit fault `no_kick` is caught by `kick_pair` in
 the same run. Run M took 46.7 minutes on 8 cores and 310.2 CPU-minutes for the
 whole CI as `.ci/run` prints it. Run N, a clean clone of commit c254ea0
-(documents changed only), gave the same figures in 31.4 minutes and 200.5 CPU-
-minutes on the same machine at another time. Both are over the CI budget of
-"Ring DCO architecture", section Benches; `signoff/pending` (ci_budget) gives
-each bench's share.
+(documents changed only), gave the same figures in 31.4 minutes and 200.5
+CPU-minutes on the same machine at another time. Both are over the CI budget
+of "Ring DCO architecture", section Benches; `signoff/pending` (ci_budget)
+gives each bench's share.
 
 ## Running it
 
