@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] trim_edges.tcl]
 set folder $env(SIGNOFF_DIR)
 set t_enable 6e-9
 
-# nominal bank step, from the trim_step bench
+# nominal bank step at tt (trim_step bench), which only the check of path 0's move uses
 set step 1.12e-12
 
 # The code for 2.44 GHz at the corner: the main code at tt, and elsewhere the

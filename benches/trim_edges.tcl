@@ -175,11 +175,16 @@ proc trim::pin_edges {raw vdd after} {
 }
 
 # Quarter boundaries centred between the edges
-# Each rf_out edge of the last two ring periods is placed within its quarter
-# period after the ro_clk fall before it, and the boundaries go half a quarter
-# away from the edges' circular mean. A ro_clk delay or a long path latency
-# moves the boundaries with the edges, so no latency is assumed. Returns the
-# first boundary after a fall as a share of the period. Which quarter is
+# Each rf_out edge between the third-last and the last ro_clk fall is placed
+# within its quarter period after the ro_clk fall before it, and the
+# boundaries go half a quarter away from the edges' circular mean. A ro_clk
+# delay or a long path latency moves the boundaries with the edges, so no
+# latency is assumed. Full rate is then checked between boundaries: the ring
+# period from the boundary after the third-last fall to the one after the
+# second-last holds four edges. Counting between the falls themselves would
+# refuse a sample whose edge sits at a ro_clk fall while the period is still
+# shortening, as mismatch put one there on some samples at ff_hot. Returns
+# the first boundary after a fall as a share of the period. Which quarter is
 # path 0's is left to trim::identify.
 proc trim::align {falls edges} {
     variable margin
@@ -194,8 +199,8 @@ proc trim::align {falls edges} {
             }
         }
     }
-    if {[llength $positions] != 8} {
-        error "align: [llength $positions] rf_out edges in the last two ring periods, not 8"
+    if {[llength $positions] < 6} {
+        error "align: [llength $positions] rf_out edges in the last two ring periods, fewer than six"
     }
 
     # circular mean of the positions within a quarter
@@ -218,7 +223,22 @@ proc trim::align {falls edges} {
         }
     }
     set boundary [expr {$centre + 0.5}]
-    return [expr {($boundary - floor($boundary)) / 4.0}]
+    set offset [expr {($boundary - floor($boundary)) / 4.0}]
+
+    # four edges between boundaries
+    lassign [lrange $falls end-2 end] first second third
+    set start [expr {$first + $offset * ($second - $first)}]
+    set end [expr {$second + $offset * ($third - $second)}]
+    set count 0
+    foreach edge $edges {
+        if {$edge >= $start && $edge < $end} {
+            incr count
+        }
+    }
+    if {$count != 4} {
+        error "align: $count rf_out edges in the ring period between slot boundaries, not 4"
+    }
+    return $offset
 }
 
 # Rising rf_out edges of each ring period after a time, one period a row:
@@ -279,7 +299,8 @@ proc trim::periods {raw vdd after} {
 # Path 0's slot from the pins
 # Path 0's code moves by trim::move codes and the slot whose delay follows
 # is path 0's; the offset turns by that many quarters. A move that no slot
-# clearly follows is refused. Returns the slot.
+# clearly follows is refused. Returns the slot and path 0's step over the
+# move, the part's own step at this corner.
 proc trim::slot_moved {before after expected} {
     set changes [lmap a $before b $after {expr {abs($b - $a)}}]
     set order [lsort -real -decreasing -indices $changes]
@@ -309,11 +330,12 @@ proc trim::identify {delays codes step} {
     if {![llength $rows]} {
         error "identify: no whole ring period after the code move"
     }
-    set slot [slot_moved $delays [delays [lindex $rows end]] [expr {$move * $step}]]
+    set after [delays [lindex $rows end]]
+    set slot [slot_moved $delays $after [expr {$move * $step}]]
     set offset [expr {$offset + $slot / 4.0}]
     set offset [expr {$offset - floor($offset)}]
     puts "path0_slot = $slot"
-    return $slot
+    return [list $slot [expr {abs([lindex $after $slot] - [lindex $delays $slot]) / $move}]]
 }
 
 # a list turned so that item n comes first
@@ -441,15 +463,18 @@ proc trim::choose {delays codes steps} {
 }
 
 # The trim procedure on an open session, from the pins alone: measure with
-# every code at mid, correct with the nominal step, then correct again with
-# each path's step as the first correction showed it. Prints each stage and
+# every code at mid, find path 0 and its step by moving its code, correct
+# with that step, then correct again with each path's step as the first
+# correction showed it. The first correction takes the step of the part at
+# its corner rather than the nominal 1.12 ps, because the bank's step is
+# about twice as large at ss_cold as at ff_hot. Prints each stage and
 # returns the final intervals and codes.
 proc trim::procedure {t_enable step} {
     variable vdd
     variable mid_code
     set codes [lrepeat 4 $mid_code]
     lassign [settle $t_enable untrimmed 10e-9] delays intervals
-    set slot [identify $delays $codes $step]
+    lassign [identify $delays $codes $step] slot path0_step
     set delays [rotate $delays $slot]
     set intervals [rotate $intervals $slot]
     report untrimmed $intervals $codes
@@ -457,8 +482,9 @@ proc trim::procedure {t_enable step} {
     foreach delay $delays phase {0 4 8 12} {
         puts [format "untrimmed_error%d_ps = %.4f" $phase [expr {($delay - $mean) * 1e12}]]
     }
+    puts [format "path0_step_ps = %.4f" [expr {$path0_step * 1e12}]]
 
-    set steps [lrepeat 4 $step]
+    set steps [lrepeat 4 $path0_step]
     set next [choose $delays $codes $steps]
     set_codes $next $vdd
     lassign [settle $session::time first 3.5e-9] new_delays intervals
@@ -468,9 +494,9 @@ proc trim::procedure {t_enable step} {
     set measured [lmap old $delays new $new_delays from $codes to $next {
         expr {$to != $from ? ($new - $old) / ($to - $from) : "none"}
     }]
-    set found [lmap value $measured {expr {$value ne "none" && $value > 0.2 * $step ? $value : [continue]}}]
-    set fallback [expr {[llength $found] ? [tcl::mathop::+ {*}$found] / [llength $found] : $step}]
-    set steps [lmap value $measured {expr {$value ne "none" && $value > 0.2 * $step ? $value : $fallback}}]
+    set found [lmap value $measured {expr {$value ne "none" && $value > 0.2 * $path0_step ? $value : [continue]}}]
+    set fallback [expr {[llength $found] ? [tcl::mathop::+ {*}$found] / [llength $found] : $path0_step}]
+    set steps [lmap value $measured {expr {$value ne "none" && $value > 0.2 * $path0_step ? $value : $fallback}}]
     foreach value $steps phase {0 4 8 12} {
         puts [format "first_step%d_ps = %.4f" $phase [expr {$value * 1e12}]]
     }

@@ -54,7 +54,7 @@ for {set code 0} {$code <= $trim::top_code} {incr code} {
     }
     set delays [lindex $result 0]
     if {$code == 0} {
-        set delays [trim::rotate $delays [trim::identify $delays [lrepeat 4 0] $step]]
+        set delays [trim::rotate $delays [lindex [trim::identify $delays [lrepeat 4 0] $step] 0]]
     }
     foreach path $paths delay $delays {
         set delay_at($path,$code) $delay

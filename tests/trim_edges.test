@@ -48,22 +48,41 @@ test trim-2.4 {a last period with an edge missing is refused} -body {
     trim::rows $falls [lreplace $edges 17 17] 0 $offset
 } -returnCodes error -match glob -result {rows: the ring period from * has no four rf_out edges}
 
+test trim-2.5 {an edge at a ro_clk fall of a shortening ring period is placed in its slot} -body {
+    # periods 1.70 to 1.64 ns as after enable; the fourth edge of the last
+    # period comes 12 ps after the next fall
+    set falls {0.0 1.70e-9 3.38e-9 5.04e-9 6.68e-9}
+    set edges {}
+    foreach fall [lrange $falls 0 end-1] {
+        foreach delay {0.43e-9 0.82e-9 1.25e-9 1.652e-9} {
+            lappend edges [expr {$fall + $delay}]
+        }
+    }
+    trim::align $falls $edges
+} -match near -result [list 0.1275 0.005]
+
+test trim-2.6 {an output that drops an edge is refused} -body {
+    lassign [trim_pins 6 $period [expr {4.5 * $step}] $errors] falls edges
+    trim::align $falls [lreplace $edges 13 13]
+} -returnCodes error -match glob -result {align: 3 rf_out edges in the ring period between slot boundaries, not 4}
+
 test trim-3.1 {one path far from the others is not clamped at an end code} -body {
-    set chosen [trim::choose {45e-12 -15e-12 -15e-12 -15e-12} {32 32 32 32} [lrepeat 4 1.12e-12]]
+    set mid $trim::mid_code
+    set chosen [trim::choose {45e-12 -15e-12 -15e-12 -15e-12} [lrepeat 4 $mid] [lrepeat 4 1.12e-12]]
     set predicted [lmap delay {45e-12 -15e-12 -15e-12 -15e-12} code $chosen {
-        expr {$delay + ($code - 32) * 1.12e-12}
+        expr {$delay + ($code - $mid) * 1.12e-12}
     }]
-    list [expr {[tcl::mathfunc::min {*}$chosen] > 0 && [tcl::mathfunc::max {*}$chosen] < 63}] \
+    list [expr {[tcl::mathfunc::min {*}$chosen] > 0 && [tcl::mathfunc::max {*}$chosen] < $trim::top_code}] \
          [expr {[trim::delay_spread $predicted] <= 1.12e-12}]
 } -result {1 1}
 
 test trim-3.2 {codes stay at mid when the paths already agree} -body {
-    trim::choose {0.0 0.0 0.0 0.0} {32 32 32 32} [lrepeat 4 1.12e-12]
-} -result {32 32 32 32}
+    trim::choose {0.0 0.0 0.0 0.0} [lrepeat 4 $trim::mid_code] [lrepeat 4 1.12e-12]
+} -result [lrepeat 4 $trim::mid_code]
 
 test trim-3.3 {small errors move each code only by its own share} -body {
-    set chosen [trim::choose {3e-12 -2e-12 1e-12 -2e-12} {32 32 32 32} [lrepeat 4 1.12e-12]]
-    tcl::mathfunc::max {*}[lmap code $chosen {expr {abs($code - 32)}}]
+    set chosen [trim::choose {3e-12 -2e-12 1e-12 -2e-12} [lrepeat 4 $trim::mid_code] [lrepeat 4 1.12e-12]]
+    tcl::mathfunc::max {*}[lmap code $chosen {expr {abs($code - $trim::mid_code)}}]
 } -result 3
 
 meas_done
