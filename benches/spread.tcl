@@ -1,5 +1,5 @@
 # spread: the four combined-edge intervals of one mismatch sample, untrimmed
-# and after two trim corrections set from the DCO's pins alone, all in one
+# and after three trim corrections set from the DCO's pins alone, all in one
 # ngspice run so that the sample and the running ring are kept
 source [file join [file dirname [info script]] trim_edges.tcl]
 

@@ -464,8 +464,8 @@ proc trim::choose {delays codes steps} {
 
 # The trim procedure on an open session, from the pins alone: measure with
 # every code at mid, find path 0 and its step by moving its code, correct
-# with that step, then correct again with each path's step as the first
-# correction showed it. The first correction takes the step of the part at
+# with that step, then correct twice more with each path's step as the
+# first correction showed it. The first correction takes the step of the part at
 # its corner rather than the nominal 1.12 ps, because the bank's step is
 # about twice as large at ss_cold as at ff_hot. Prints each stage and
 # returns the final intervals and codes.
@@ -505,7 +505,13 @@ proc trim::procedure {t_enable step} {
     set_codes $next $vdd
     lassign [settle $session::time second 3.5e-9] delays intervals
     report second $intervals $next
-    return [list $intervals $next]
+
+    # a third correction from the second measurement, with the same steps
+    set last [choose $delays $next $steps]
+    set_codes $last $vdd
+    lassign [settle $session::time third 3.5e-9] delays intervals
+    report third $intervals $last
+    return [list $intervals $last]
 }
 
 proc trim::report {label intervals codes} {
