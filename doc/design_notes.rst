@@ -776,3 +776,78 @@ commit d02159c put them back in their first order. Run N, a clean clone of
 commit c254ea0 with the same benches, gave the same figures in 200.5
 CPU-minutes and 31.4 minutes on the same machine at another time, so run M
 took about 1.55 times the CPU time of run N for the same work.
+
+Edge spread at the corners
+--------------------------
+The specification's edge-spread row names no corner, and the locked row
+judges tt only, so the project row ``edge_spread_corners`` holds the same
+figure at ss_cold and ff_hot on ten fixed-seed samples, each trimmed at the
+code that the search gives at its corner, (15,63) and (10,11). Before any
+change (``signoff sim`` of the spread bench on commit f8a696b, extracted
+core) it failed at ss_cold on samples 2 (14.68 ps) and 6 (9.34 ps), with no
+path at code 0 or 63, and held at ff_hot on seeds 1 to 20 (0.24 to
+4.49 ps), though on samples 4 and 9 two paths ended at codes 0 and 63.
+
+An untrimmed screen of seeds 21 to 60 at ff_hot (the untrimmed stage of the
+same procedure, run outside signoff on the same netlist) found seed 46 with
+path errors spanning 59.0 ps, beyond the bank's reach; the whole procedure
+leaves 11.01 ps there with paths at codes 0 and 63. Keeping seed 46 among
+the row's samples would take 46 spread runs at ff_hot, about 190
+CPU-minutes, so the row keeps ten and the seed is listed in
+``signoff/pending``.
+
+The same screen stopped with an error on seeds 28, 44 and 45. The
+procedure counted exactly eight rf_out edges between the last three ro_clk
+falls, but right after enable the ring period still shortens by up to
+100 ps a period, and an edge that sat at a ro_clk fall crossed into the
+next period. Full rate is now counted in one ring period between the slot
+boundaries, which no edge comes near (``tests/trim_edges.test``, trim-2.5).
+
+At ss_cold the bank steps about 1.65 ps at mid code against the nominal
+1.12 ps that the first correction used, so the first correction overshot.
+It now uses path 0's step, which the code move that finds path 0 already
+measures. On the present combiner this left 5.14 ps on sample 2 and
+9.18 ps on sample 6 after the second correction (single runs of the spread
+bench outside signoff with the procedure of commit 798f117). A third
+correction from the second measurement, with the same steps, left 2.02 and
+1.23 ps on those samples (the same way, procedure of commit d817403), so
+the procedure now corrects three times.
+
+Trim range extensions at the corners
+------------------------------------
+Three ways to reach further at ff_hot were built and not kept. Each was
+judged with two corrections.
+
+1. A seventh trim bit per path, 32 bank units on the data node, so a code
+   runs over 96 units, with mid code 48. Alone it stops rf_out at ss_cold
+   with every code at the top, because the node's high pulse shrinks to
+   87 to 93 ps. An 18-unit bank on the window that ends the path's high
+   pulse, switched by the same bit, brings the hand-over along: every code
+   at 95 and at 0 kept full rate at ss_cold (swing 1.107 and 0.916 V), and
+   12, 16, 20 and 24 window units gave 0.76, 1.00, 1.12 V and no edges
+   (screens without mismatch). At ff_hot ten samples gave 0.28 to 2.66 ps
+   and seed 46 0.93 ps, and the power read 3.954 mW at tt. At ss_cold two
+   samples ended in errors, one because path 0's move of 16 codes also
+   shifted a second slot by 11.5 ps, and two left 10.1 and 11.8 ps. In a
+   trimmed part the window bank is on where the path's data edge came
+   early, so it delays a hand-over that needed no delay and shortens the
+   next path's low pulse by about 32 units.
+2. The same bank with mid code 32, which keeps today's balance of the
+   pulses at mid code: seed 46 at ff_hot 0.62 ps, power 3.911 mW, but at
+   ss_cold the untrimmed sample 6 lost an rf_out edge, sample 2 never
+   settled, and on sample 4 path 0's move shifted a second slot by 7.4 ps
+   beside its own 24.0 ps. At mid code the only difference from the present
+   combiner is the gate overlap of the new banks with their bits off, which
+   loads each data and window node.
+3. A 16-unit seventh bit with no window bank: with every code at the top,
+   ss_cold kept full rate at only 0.61 V of swing, and 24 units lost every
+   edge (screens without mismatch).
+
+A start with the bias settled (en high from the DC point) was tried for the
+slow settling at ss_cold and left 12.5 and 7.7 ps on samples 2 and 6 of the
+present combiner. Every figure of the attempts comes from ``signoff sim``
+of the spread, main and range benches on working trees of those attempts,
+or from runs of the same decks outside signoff, extracted core. What is
+left is the combined node itself: at ss_cold it has no margin for more load
+or a longer range, so a longer range waits for a node whose pulse does not
+shrink with the data path's delay (review case SR1).

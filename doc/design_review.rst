@@ -524,3 +524,9 @@ failing case and what was done.
      - minor
      - The port table names the benches' source.
      - Documents only.
+   * - LF4
+     - Edge spread judged at tt only; ss_cold kept 14.7 and 9.3 ps on two
+       of ten samples; ff_hot seed 46 keeps 10.6 ps.
+     - major
+     - Own first step, three corrections; longer ranges broke ss_cold.
+     - ``edge_spread_corners``; ``spread_seed_46``.

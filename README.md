@@ -30,9 +30,10 @@ the same wire as its twin.
 
 ## Results
 
-Every transistor figure below comes from run M, `.ci/run` on a clean clone of
-commit d02159c with an empty HOME and nothing beside it: `signoff run` on
-`signoff/ring_core.toml` and `signoff/dco.toml`. The ring core is extracted
+Every transistor figure below comes from run P, `.ci/run` on a clean clone of
+commit d817403 with an empty HOME and nothing beside it: `signoff run` on
+`signoff/ring_core.toml` and `signoff/dco.toml`. Every figure that run P
+shares with the earlier run N (commit c254ea0) read the same in both. The ring core is extracted
 from its layout in every bench, and the bias, DAC, combiner and buffer are
 simulated from their schematics, so "extracted core" in the table means
 exactly that. Codes found by the search stand beside their frequencies.
@@ -57,7 +58,8 @@ edge of en.
 | supply_pushing, at the searched code | at most 80 MHz/V | 16.2 | 26.4 | 17.2 | extracted core | ss_cold at (15,63) |
 | startup | at most 20 ns | 0.29 | 0.33 | 0.25 | extracted core | ff_hot at -20 C: 0.29 |
 | dac_headroom at 1.08 V | at least 0.25 V | 0.336 | 0.256 | 0.430 | extracted core |  |
-| edge_spread, 10 mismatch samples | at most 5 ps | 0.35 to 1.10 |  |  | extracted core |  |
+| edge_spread, 10 mismatch samples | at most 5 ps | 0.48 to 1.12 |  |  | extracted core |  |
+| edge_spread_corners (project), 10 mismatch samples at the searched code | at most 5 ps |  | 0.36 to 2.53 | 0.35 to 4.49 | extracted core | ff_hot: two samples with paths at codes 0 and 63 |
 | phase_noise (stretch, estimate from .noise) | at most -85 dBc/Hz | -86.9 |  |  | extracted core | gain from two runs |
 | dac_compliance (project) | at least 0.99 | 0.9980 | 0.9987 | 0.9964 | extracted core |  |
 | trim_ends_full_rate (project) | 4 edges a ring period | 4 | 4 | 4 | extracted core | (15,63), every trim code at 0 and at 63 |
@@ -77,21 +79,24 @@ still the open problem: at ss_cold the highest code gives 2.384 GHz with vring
 at the 0.82 V that the DAC headroom allows, so neither 2.44 GHz nor 2.48 GHz
 is reachable there. Four attempts and what limits the ring are in the design
 notes and in `signoff/pending`; most of a ring node's load is device charge,
-not wire. The edge trim meets the edge-spread row at tt, the one corner where
-its bench runs, but its falling edges are not trimmed yet (review case SR2),
-and its range covers about +-3.5 sigma of the untrimmed edge error at tt
-rather than +-4 sigma.
+not wire. The edge trim meets the edge-spread row at tt and at ss_cold and
+ff_hot (project row `edge_spread_corners`), but its falling edges are not
+trimmed yet (review case SR2), and its range is short at ff_hot: on samples 4
+and 9 two paths end at codes 0 and 63, and seed 46, beyond the row's ten
+samples, keeps 10.58 ps (a single run of the spread bench outside signoff on
+commit d817403, extracted core). Three longer ranges that were tried broke
+ss_cold (design notes, "Trim range extensions at the corners").
 
 The drawn core alone (`signoff/ring_core.toml`) is DRC clean and LVS matched
-in run M, starts within 0.3 ns at every corner on the ring bench, and its
+in run P, starts within 0.3 ns at every corner on the ring bench, and its
 planted layout fault (two phase outputs of each odd restorer swapped) is
 caught by LVS. The planted circuit fault `no_kick` is caught by `kick_pair` in
-the same run. Run M took 46.7 minutes on 8 cores and 310.2 CPU-minutes for the
-whole CI as `.ci/run` prints it. Run N, a clean clone of commit c254ea0
-(documents changed only), gave the same figures in 31.4 minutes and 200.5
-CPU-minutes on the same machine at another time. Both are over the CI budget
-of "Ring DCO architecture", section Benches; `signoff/pending` (ci_budget)
-gives each bench's share.
+the same run. Run P ended in SIGNOFF FAIL for `signoff/dco.toml` on one item
+only: `signoff/pending` still listed `edge_spread_corners`, which that run
+met, and the next commit removed the row. Run P took 49.8 minutes on 8 cores
+and 321.2 CPU-minutes for the whole CI as `.ci/run` prints it, over the CI
+budget of "Ring DCO architecture", section Benches; `signoff/pending`
+(ci_budget) gives each bench's share.
 
 ## Running it
 
@@ -154,24 +159,26 @@ The codes are set once, on a tester, from the DCO's pins alone:
    period away from the mean position of the edges, so that every edge sits
    in the middle of its slot whatever the paths' latency and ro_clk's buffer
    delay. An edge within an eighth of a quarter period of a boundary is
-   refused.
+   refused, and so is a ring period between two boundaries that does not
+   hold four edges.
 2. Move path 0's code by 16 and measure again: the slot whose edge moves is
    path 0's, and the next three slots belong to phases 4, 8 and 12. Each
-   edge's time in its slot is the delay of its path.
+   edge's time in its slot is the delay of its path, and path 0's change
+   over the 16 codes gives the part's step at its corner.
 3. Move each code by the difference between a common target and its path
-   delay, divided by the nominal step of 1.12 ps. The target is searched
-   within one step of the mean delay for the rounding that leaves the
-   smallest spread of intervals. If a path cannot reach the mean, the
-   search moves to the nearest delay that every path reaches with two codes
-   to spare.
+   delay, divided by that step. The target is searched within one step of
+   the mean delay for the rounding that leaves the smallest spread of
+   intervals. If a path cannot reach the mean, the search moves to the
+   nearest delay that every path reaches with two codes to spare.
 4. Measure again. Each path's own step is its change in delay over its change
    in code. A path whose code did not move takes the mean step of the others.
-5. Correct once more from the second measurement with those steps, and keep
-   the codes.
+5. Correct once more from the second measurement with those steps, measure
+   again, correct a third time from that measurement, and keep the codes.
 
 A later edge needs a lower code. The `spread` bench runs exactly this
-procedure on ten mismatch samples, inside one simulation per sample, and
-`make trim_temperature` keeps the codes of six samples at -20 C, 85 C,
+procedure on ten mismatch samples at each of tt, ss_cold and ff_hot, at the
+code that the search gives at that corner, inside one simulation per sample,
+and `make trim_temperature` keeps the codes of six samples at -20 C, 85 C,
 1.08 V and 1.32 V and writes the record in `doc/trim_temperature.rst`. The
 bank's step and linearity come from `benches/trim_step.tcl`, which sweeps
 every code on every path (tt, no mismatch, extracted core, run on commit
@@ -189,8 +196,10 @@ The step is largest at low codes, because a later data edge trips the branch
 gate earlier in its swing. The untrimmed edge error has a sigma of 9.6 ps at
 tt and 11.7 ps at ff_hot, where the step shrinks to 0.89 ps on average, so the
 range covers about +-3.3 sigma at tt and +-2.3 sigma at ff_hot rather than the
-+-4 sigma asked for. A longer range needs a combined node whose pulse does not
-shrink with the data path's delay (see the design review, SR1).
++-4 sigma asked for; seed 46 at ff_hot is beyond it (see Results). A longer
+range needs a combined node whose pulse does not shrink with the data path's
+delay (see the design review, SR1): a seventh bit, with or without a bank that
+delays the hand-over along with it, broke ss_cold.
 
 The edge errors move with the ring's swing and the bank's step with vdd, so
 the codes hold best at the temperature and supply where they were set. The
