@@ -791,8 +791,9 @@ path at code 0 or 63, and held at ff_hot on seeds 1 to 20 (0.24 to
 An untrimmed screen of seeds 21 to 60 at ff_hot (the untrimmed stage of the
 same procedure, run outside signoff on the same netlist) found seed 46 with
 path errors spanning 59.0 ps, beyond the bank's reach; the whole procedure
-leaves 11.01 ps there with paths at codes 0 and 63. Keeping seed 46 among
-the row's samples would take 46 spread runs at ff_hot, about 190
+leaves 11.01 ps there with paths at codes 0 and 63, and 10.58 ps with the
+procedure as it now stands (single runs outside signoff). Keeping seed 46
+among the row's samples would take 46 spread runs at ff_hot, about 190
 CPU-minutes, so the row keeps ten and the seed is listed in
 ``signoff/pending``.
 
@@ -813,6 +814,13 @@ correction from the second measurement, with the same steps, left 2.02 and
 1.23 ps on those samples (the same way, procedure of commit d817403), so
 the procedure now corrects three times.
 
+In run P (a clean clone of commit d817403) the row held at ss_cold (0.36 to
+2.53 ps) and ff_hot (0.35 to 4.49 ps, samples 4 and 9 with paths at codes 0
+and 63), and tt read 0.48 to 1.12 ps. The thirty spread runs took 9133 s of
+the run's 18817 s of bench runs, and the whole CI 321.2 CPU-minutes; run Q
+(commit de2eab5) took 345.5 for the same work. Both are over the CI budget,
+which ``signoff/pending`` lists.
+
 Trim range extensions at the corners
 ------------------------------------
 Three ways to reach further at ff_hot were built and not kept. Each was
@@ -828,11 +836,12 @@ judged with two corrections.
    (screens without mismatch). At ff_hot ten samples gave 0.28 to 2.66 ps
    and seed 46 0.93 ps, and the power read 3.954 mW at tt. At ss_cold two
    samples ended in errors, one because path 0's move of 16 codes also
-   shifted a second slot by 11.5 ps, and two left 10.1 and 11.8 ps. In a
-   trimmed part the window bank is on where the path's data edge came
-   early, so it delays a hand-over that needed no delay and shortens the
-   next path's low pulse by about 32 units.
-2. The same bank with mid code 32, which keeps today's balance of the
+   shifted a second slot by 11.5 ps, and two left 10.1 and 11.8 ps. By
+   analysis, not by a run of its own: in a trimmed part the extension is
+   on where the path's data edge came early, so its window bank delays a
+   hand-over that needed no delay and shortens the next path's low pulse
+   by about 32 units.
+2. The same bank with mid code 32, which keeps the present balance of the
    pulses at mid code: seed 46 at ff_hot 0.62 ps, power 3.911 mW, but at
    ss_cold the untrimmed sample 6 lost an rf_out edge, sample 2 never
    settled, and on sample 4 path 0's move shifted a second slot by 7.4 ps
@@ -845,7 +854,7 @@ judged with two corrections.
 
 A start with the bias settled (en high from the DC point) was tried for the
 slow settling at ss_cold and left 12.5 and 7.7 ps on samples 2 and 6 of the
-present combiner. Every figure of the attempts comes from ``signoff sim``
+present combiner, with two corrections. Every figure of the attempts comes from ``signoff sim``
 of the spread, main and range benches on working trees of those attempts,
 or from runs of the same decks outside signoff, extracted core. What is
 left is the combined node itself: at ss_cold it has no margin for more load

@@ -93,10 +93,13 @@ planted layout fault (two phase outputs of each odd restorer swapped) is
 caught by LVS. The planted circuit fault `no_kick` is caught by `kick_pair` in
 the same run. Run P ended in SIGNOFF FAIL for `signoff/dco.toml` on one item
 only: `signoff/pending` still listed `edge_spread_corners`, which that run
-met, and the next commit removed the row. Run P took 49.8 minutes on 8 cores
-and 321.2 CPU-minutes for the whole CI as `.ci/run` prints it, over the CI
-budget of "Ring DCO architecture", section Benches; `signoff/pending`
-(ci_budget) gives each bench's share.
+met, and the next commit removed the row. Run Q, a clean clone of that
+commit (de2eab5, the pending row and documents changed only), ended in
+SIGNOFF PASS for the core and SIGNOFF OPEN for the DCO with every figure
+as in run P. Run P took 49.8 minutes on 8 cores and 321.2 CPU-minutes for
+the whole CI as `.ci/run` prints it, and run Q 52.7 minutes and 345.5
+CPU-minutes, over the CI budget of "Ring DCO architecture", section Benches;
+`signoff/pending` (ci_budget) gives each bench's share.
 
 ## Running it
 
