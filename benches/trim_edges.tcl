@@ -299,8 +299,8 @@ proc trim::periods {raw vdd after} {
 # Path 0's slot from the pins
 # Path 0's code moves by trim::move codes and the slot whose delay follows
 # is path 0's; the offset turns by that many quarters. A move that no slot
-# clearly follows is refused. Returns the slot and path 0's step over the
-# move, the part's own step at this corner.
+# clearly follows is refused. Returns the slot; trim::identify also returns
+# path 0's step over the move, the part's own step at this corner.
 proc trim::slot_moved {before after expected} {
     set changes [lmap a $before b $after {expr {abs($b - $a)}}]
     set order [lsort -real -decreasing -indices $changes]
@@ -465,7 +465,7 @@ proc trim::choose {delays codes steps} {
 # The trim procedure on an open session, from the pins alone: measure with
 # every code at mid, find path 0 and its step by moving its code, correct
 # with that step, then correct twice more with each path's step as the
-# first correction showed it. The first correction takes the step of the part at
+# first correction showed it. The first correction takes the part's step at
 # its corner rather than the nominal 1.12 ps, because the bank's step is
 # about twice as large at ss_cold as at ff_hot. Prints each stage and
 # returns the final intervals and codes.
@@ -500,18 +500,14 @@ proc trim::procedure {t_enable step} {
     foreach value $steps phase {0 4 8 12} {
         puts [format "first_step%d_ps = %.4f" $phase [expr {$value * 1e12}]]
     }
-    set codes $next
-    set next [choose $new_delays $codes $steps]
-    set_codes $next $vdd
-    lassign [settle $session::time second 3.5e-9] delays intervals
-    report second $intervals $next
-
-    # a third correction from the second measurement, with the same steps
-    set last [choose $delays $next $steps]
-    set_codes $last $vdd
-    lassign [settle $session::time third 3.5e-9] delays intervals
-    report third $intervals $last
-    return [list $intervals $last]
+    set delays $new_delays
+    foreach label {second third} {
+        set next [choose $delays $next $steps]
+        set_codes $next $vdd
+        lassign [settle $session::time $label 3.5e-9] delays intervals
+        report $label $intervals $next
+    }
+    return [list $intervals $next]
 }
 
 proc trim::report {label intervals codes} {

@@ -67,22 +67,21 @@ test trim-2.6 {an output that drops an edge is refused} -body {
 } -returnCodes error -match glob -result {align: 3 rf_out edges in the ring period between slot boundaries, not 4}
 
 test trim-3.1 {one path far from the others is not clamped at an end code} -body {
-    set mid $trim::mid_code
-    set chosen [trim::choose {45e-12 -15e-12 -15e-12 -15e-12} [lrepeat 4 $mid] [lrepeat 4 1.12e-12]]
+    set chosen [trim::choose {45e-12 -15e-12 -15e-12 -15e-12} {32 32 32 32} [lrepeat 4 1.12e-12]]
     set predicted [lmap delay {45e-12 -15e-12 -15e-12 -15e-12} code $chosen {
-        expr {$delay + ($code - $mid) * 1.12e-12}
+        expr {$delay + ($code - 32) * 1.12e-12}
     }]
-    list [expr {[tcl::mathfunc::min {*}$chosen] > 0 && [tcl::mathfunc::max {*}$chosen] < $trim::top_code}] \
+    list [expr {[tcl::mathfunc::min {*}$chosen] > 0 && [tcl::mathfunc::max {*}$chosen] < 63}] \
          [expr {[trim::delay_spread $predicted] <= 1.12e-12}]
 } -result {1 1}
 
 test trim-3.2 {codes stay at mid when the paths already agree} -body {
-    trim::choose {0.0 0.0 0.0 0.0} [lrepeat 4 $trim::mid_code] [lrepeat 4 1.12e-12]
-} -result [lrepeat 4 $trim::mid_code]
+    trim::choose {0.0 0.0 0.0 0.0} {32 32 32 32} [lrepeat 4 1.12e-12]
+} -result {32 32 32 32}
 
 test trim-3.3 {small errors move each code only by its own share} -body {
-    set chosen [trim::choose {3e-12 -2e-12 1e-12 -2e-12} [lrepeat 4 $trim::mid_code] [lrepeat 4 1.12e-12]]
-    tcl::mathfunc::max {*}[lmap code $chosen {expr {abs($code - $trim::mid_code)}}]
+    set chosen [trim::choose {3e-12 -2e-12 1e-12 -2e-12} {32 32 32 32} [lrepeat 4 1.12e-12]]
+    tcl::mathfunc::max {*}[lmap code $chosen {expr {abs($code - 32)}}]
 } -result 3
 
 meas_done
