@@ -852,6 +852,16 @@ judged with two corrections.
    ss_cold kept full rate at only 0.61 V of swing, and 24 units lost every
    edge (screens without mismatch).
 
+Before these, the closing inverters were taken out and each window gate was
+fed the restored phase half a ring period on (ph10 for the close at ph2 and
+so on), with a trim bank on the window node, so that the hand-over would
+carry its path's trim without a gate more than the data path. rf_out
+stopped at tt (signoff sim of the main bench, and its deck run outside
+signoff, on that working tree, extracted core): a restored phase is high
+for only about a third of the ring period (ph2 from 12.41 to 12.94 ns, ph10 from 13.23 to 13.76 ns), so
+ph(k+8) is not the complement of ph(k) in time, and the windows no longer
+tiled the period. It was dropped at once.
+
 A start with the bias settled (en high from the DC point) was tried for the
 slow settling at ss_cold and left 12.5 and 7.7 ps on samples 2 and 6 of the
 present combiner, with two corrections. Every figure of the attempts comes from ``signoff sim``
