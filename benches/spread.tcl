@@ -31,6 +31,33 @@ cd $folder
 set trim::vdd $env(SIGNOFF_VDD)
 set trim::raw_file [file join $folder spread.raw]
 session::open_deck $deck [file join $folder spread.log]
-lassign [trim::procedure $t_enable $step] intervals codes
+
+# Full rate: rising rf_out edges a ring period, with every code at mid (from
+# 4 ns after enable until the untrimmed delays have settled) and after the
+# trim (from the last code change to two ring periods after the procedure).
+# A part that loses an edge can't be trimmed: it gets the count and no
+# spread, and its spread row fails for want of the figure. A procedure that
+# fails while the output runs at full rate fails the run.
+if {[catch {trim::procedure $t_enable $step} result options]} {
+    if {[dict get $options -errorcode] eq {TRIM LOST_EDGE}} {
+        set count $trim::untrimmed_count
+    } elseif {[catch {trim::count_since [expr {$trim::changed == $t_enable ? $t_enable + 4e-9 : $trim::changed}] \
+                          [expr {$session::time + 2 * $trim::period}]} count]} {
+        return -options $options $result
+    }
+    if {abs($count - 4) <= 0.01} {
+        return -options $options $result
+    }
+    set codes [expr {$trim::changed == $t_enable ? "every trim code at mid" : "the codes set at [format %.3f [expr {$trim::changed * 1e9}]] ns"}]
+    puts "spread: $result"
+    puts "spread: the output loses edges with $codes, so the part can't be trimmed"
+    puts [format "edges_per_period = %.2f" $count]
+    session::close_deck
+    exit 0
+}
+lassign $result intervals codes
+set trimmed [trim::count_since $trim::changed [expr {$session::time + 2 * $trim::period}]]
 session::close_deck
+puts [format "trimmed_edges_per_period = %.2f" $trimmed]
+puts [format "edges_per_period = %.2f" [expr {min($trim::untrimmed_count, $trimmed)}]]
 puts [format "edge_spread_ps = %.4f" [expr {[meas::spread $intervals] * 1e12}]]

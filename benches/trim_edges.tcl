@@ -21,6 +21,8 @@ namespace eval trim {
     variable margin 0.125
     variable move 16
     variable period 1.6e-9
+    variable changed 0.0
+    variable untrimmed_count {}
 }
 
 # The main code (for 2.440 GHz at tt) as the main bench sets it
@@ -135,9 +137,12 @@ proc session::send {command} {
     return $lines
 }
 
-# Run on to a time, then stop there
+# Run on to a time, then stop there; a time already passed runs nothing
 proc session::advance {time} {
     variable started
+    if {$started && $time <= $session::time} {
+        return
+    }
     set session::time $time
     send "delete all"
     send "stop when time > $time"
@@ -172,6 +177,43 @@ proc trim::pin_edges {raw vdd after} {
     set falls [meas::crossings $time [meas::vector $raw ro_clk] [expr {$vdd / 2}] -fall -after $after]
     set edges [meas::crossings $time [meas::vector $raw rf_out] [expr {$vdd / 2}] -rise -after $after]
     return [list $falls $edges]
+}
+
+# Rising rf_out edges per ring period between two times. The ring period is
+# the mean over the falling edges of ro_clk between them, and the count runs
+# over whole periods from the middle of the widest gap between edges in the
+# first period, so that no edge sits near either end of the count while the
+# period still shortens. Four is full rate; a path whose edge is lost in
+# every period gives three.
+proc trim::edge_count {falls edges after {before Inf}} {
+    set falls [lmap fall $falls {expr {$fall >= $after && $fall <= $before ? $fall : [continue]}}]
+    if {[llength $falls] < 3} {
+        error "edge_count: ro_clk has fewer than three falling edges from $after to $before s"
+    }
+    set first [lindex $falls 0]
+    set periods [expr {[llength $falls] - 2}]
+    set period [expr {([lindex $falls end] - $first) / ([llength $falls] - 1)}]
+    set start $first
+    set widest 0.0
+    set previous {}
+    foreach edge $edges {
+        if {$edge > $first + $period} {
+            break
+        }
+        if {$previous ne "" && $edge >= $first && $edge - $previous > $widest} {
+            set widest [expr {$edge - $previous}]
+            set start [expr {($edge + $previous) / 2.0}]
+        }
+        set previous $edge
+    }
+    set end [expr {$start + $periods * $period}]
+    set count 0
+    foreach edge $edges {
+        if {$edge >= $start && $edge < $end} {
+            incr count
+        }
+    }
+    return [expr {double($count) / $periods}]
 }
 
 # Quarter boundaries centred between the edges
@@ -324,6 +366,7 @@ proc trim::identify {delays codes step} {
     set moved [lreplace $codes 0 0 [expr {$code >= $move ? $code - $move : $code + $move}]]
     set_codes $moved $vdd
     set from $session::time
+    set trim::changed $from
     session::advance [expr {$from + 2.5 * $period}]
     set raw [session::snapshot $raw_file {v(rf_out) v(ro_clk)}]
     set rows [periods $raw $vdd $from]
@@ -463,17 +506,29 @@ proc trim::choose {delays codes steps} {
 }
 
 # The trim procedure on an open session, from the pins alone: measure with
-# every code at mid, find path 0 and its step by moving its code, correct
-# with that step, then correct twice more with each path's step as the
-# first correction showed it. The first correction takes the part's step at
-# its corner rather than the nominal 1.12 ps, because the bank's step is
-# about twice as large at ss_cold as at ff_hot. Prints each stage and
-# returns the final intervals and codes.
+# every code at mid, count the output's rising edges a ring period over that
+# record and refuse a part that loses one (error code TRIM LOST_EDGE), find
+# path 0 and its step by moving its code, correct with that step, then
+# correct twice more with each path's step as the first correction showed
+# it. The first correction takes the part's step at its corner rather than
+# the nominal 1.12 ps, because the bank's step is about twice as large at
+# ss_cold as at ff_hot. Prints each stage and returns the final intervals
+# and codes; trim::changed holds the time of the last code change.
 proc trim::procedure {t_enable step} {
     variable vdd
     variable mid_code
+    variable raw_file
+    variable changed
     set codes [lrepeat 4 $mid_code]
+    set changed $t_enable
     lassign [settle $t_enable untrimmed 10e-9] delays intervals
+    set count [count_since [expr {$t_enable + 4e-9}] $session::time]
+    set trim::untrimmed_count $count
+    puts [format "untrimmed_edges_per_period = %.2f" $count]
+    if {abs($count - 4) > 0.01} {
+        return -code error -errorcode {TRIM LOST_EDGE} \
+            [format "%.2f rising rf_out edges a ring period with every code at %d, not 4" $count $mid_code]
+    }
     lassign [identify $delays $codes $step] slot path0_step
     set delays [rotate $delays $slot]
     set intervals [rotate $intervals $slot]
@@ -487,6 +542,7 @@ proc trim::procedure {t_enable step} {
     set steps [lrepeat 4 $path0_step]
     set next [choose $delays $codes $steps]
     set_codes $next $vdd
+    set changed $session::time
     lassign [settle $session::time first 3.5e-9] new_delays intervals
     report first $intervals $next
 
@@ -504,10 +560,22 @@ proc trim::procedure {t_enable step} {
     foreach label {second third} {
         set next [choose $delays $next $steps]
         set_codes $next $vdd
+        set changed $session::time
         lassign [settle $session::time $label 3.5e-9] delays intervals
         report $label $intervals $next
     }
     return [list $intervals $next]
+}
+
+# Rising rf_out edges per ring period from one time to another, the session
+# run on to the later time first
+proc trim::count_since {from to} {
+    variable vdd
+    variable raw_file
+    session::advance $to
+    set raw [session::snapshot $raw_file {v(rf_out) v(ro_clk)}]
+    lassign [pin_edges $raw $vdd $from] falls edges
+    return [edge_count $falls $edges $from $to]
 }
 
 proc trim::report {label intervals codes} {

@@ -870,3 +870,26 @@ or from runs of the same decks outside signoff, extracted core. What is
 left is the combined node itself: at ss_cold it has no margin for more load
 or a longer range, so a longer range waits for a node whose pulse does not
 shrink with the data path's delay (review case SR1).
+
+Lost output edge at ss_cold
+---------------------------
+No row counted rf_out edges under mismatch, so a part that lost one passed
+wherever its spread bench sample happened to hold. The spread bench now
+prints ``edges_per_period``, the rising rf_out edges a ring period with every
+trim code at mid and after the trim, and the project row
+``full_rate_mismatch`` holds it at four at ss_cold and the searched code
+(15,63). An untrimmed screen of seeds 1 to 40 (the spread bench's deck,
+counted outside the row) found seeds 15 and 33 losing edges, so the row keeps
+15 samples. In ``signoff sim`` of the spread bench at ss_cold (15 samples,
+extracted core) sample 15 gives 3.20 edges a period from about 13 ns on, as
+the ring speeds up, and sample 13 gives 3.94; neither can be trimmed, so the
+row ``edge_spread_corners``, which shares the bench's samples at ss_cold,
+fails on them as well.
+
+The mechanism was read on another sample of the same kind: the hand-over of
+one branch (its window's fall) comes about 27 ps closer to its data edge
+than two phase steps, the branch's pull-down holds the combined node low for
+only about 130 ps, the node reaches only 0.17 V, and the sense, drive and
+buffer stages swallow the pulse. The circuit is not mended yet; both rows
+stand in ``signoff/pending``.
+

@@ -84,4 +84,33 @@ test trim-3.3 {small errors move each code only by its own share} -body {
     tcl::mathfunc::max {*}[lmap code $chosen {expr {abs($code - 32)}}]
 } -result 3
 
+test trim-4.1 {full rate counts four edges a ring period} -body {
+    lassign [trim_pins 6 $period [expr {4.5 * $step}] $errors] falls edges
+    trim::edge_count $falls $edges 0
+} -result 4.0
+
+test trim-4.2 {an output that loses path 3's edge in every period counts three} -body {
+    lassign [trim_pins 6 $period [expr {4.5 * $step}] {0.0 0.0 0.0 0.0}] falls edges
+    set kept [lmap edge $edges {
+        set position [expr {fmod($edge + $period / 16.0 - 4.5 * $step, $period) / $period}]
+        expr {abs($position - 0.75) < 0.01 ? [continue] : $edge}
+    }]
+    trim::edge_count $falls $kept 0
+} -result 3.0
+
+test trim-4.3 {an edge at a ro_clk fall of a shortening ring period is counted once} -body {
+    set falls {0.0 1.70e-9 3.38e-9 5.04e-9 6.68e-9}
+    set edges {}
+    foreach fall [lrange $falls 0 end-1] {
+        foreach delay {0.43e-9 0.82e-9 1.25e-9 1.652e-9} {
+            lappend edges [expr {$fall + $delay}]
+        }
+    }
+    trim::edge_count $falls $edges 0
+} -result 4.0
+
+test trim-4.4 {a record of fewer than two ring periods is refused} -body {
+    trim::edge_count {0.0 1.7e-9} {0.4e-9 0.8e-9} 0
+} -returnCodes error -match glob -result {edge_count: ro_clk has fewer than three falling edges *}
+
 meas_done
