@@ -39,13 +39,9 @@ session::open_deck $deck [file join $folder spread.log]
 # spread, and its spread row fails for want of the figure. A procedure that
 # fails while the output runs at full rate fails the run.
 if {[catch {trim::procedure $t_enable $step} result options]} {
-    if {[dict get $options -errorcode] eq {TRIM LOST_EDGE}} {
-        set count $trim::untrimmed_count
-    } elseif {[catch {trim::count_since [expr {$trim::changed == $t_enable ? $t_enable + 4e-9 : $trim::changed}] \
-                          [expr {$session::time + 2 * $trim::period}]} count]} {
-        return -options $options $result
-    }
-    if {abs($count - 4) <= 0.01} {
+    set from [expr {$trim::changed == $t_enable ? $t_enable + 4e-9 : $trim::changed}]
+    if {[catch {trim::count_since $from [expr {$session::time + 2 * $trim::period}]} count]
+        || abs($count - 4) <= 0.01} {
         return -options $options $result
     }
     set codes [expr {$trim::changed == $t_enable ? "every trim code at mid" : "the codes set at [format %.3f [expr {$trim::changed * 1e9}]] ns"}]

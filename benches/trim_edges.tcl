@@ -507,7 +507,7 @@ proc trim::choose {delays codes steps} {
 
 # The trim procedure on an open session, from the pins alone: measure with
 # every code at mid, count the output's rising edges a ring period over that
-# record and refuse a part that loses one (error code TRIM LOST_EDGE), find
+# record and refuse a part that loses one, find
 # path 0 and its step by moving its code, correct with that step, then
 # correct twice more with each path's step as the first correction showed
 # it. The first correction takes the part's step at its corner rather than
@@ -517,17 +517,15 @@ proc trim::choose {delays codes steps} {
 proc trim::procedure {t_enable step} {
     variable vdd
     variable mid_code
-    variable raw_file
     variable changed
+    variable untrimmed_count
     set codes [lrepeat 4 $mid_code]
     set changed $t_enable
     lassign [settle $t_enable untrimmed 10e-9] delays intervals
-    set count [count_since [expr {$t_enable + 4e-9}] $session::time]
-    set trim::untrimmed_count $count
-    puts [format "untrimmed_edges_per_period = %.2f" $count]
-    if {abs($count - 4) > 0.01} {
-        return -code error -errorcode {TRIM LOST_EDGE} \
-            [format "%.2f rising rf_out edges a ring period with every code at %d, not 4" $count $mid_code]
+    set untrimmed_count [count_since [expr {$t_enable + 4e-9}] $session::time]
+    puts [format "untrimmed_edges_per_period = %.2f" $untrimmed_count]
+    if {abs($untrimmed_count - 4) > 0.01} {
+        error [format "%.2f rising rf_out edges a ring period with every code at %d, not 4" $untrimmed_count $mid_code]
     }
     lassign [identify $delays $codes $step] slot path0_step
     set delays [rotate $delays $slot]
