@@ -880,16 +880,56 @@ trim code at mid and after the trim, and the project row
 ``full_rate_mismatch`` holds it at four at ss_cold and the searched code
 (15,63). An untrimmed screen of seeds 1 to 40 (the spread bench's deck,
 counted outside the row) found seeds 15 and 33 losing edges, so the row keeps
-15 samples. In ``signoff sim`` of the spread bench at ss_cold (15 samples,
-extracted core) sample 15 gives 3.20 edges a period from about 13 ns on, as
-the ring speeds up, and sample 13 gives 3.94; neither can be trimmed, so the
-row ``edge_spread_corners``, which shares the bench's samples at ss_cold,
-fails on them as well.
+15 samples. In run S (``.ci/run`` on a clean clone of commit 0082bb0,
+extracted core) sample 15 gave 3.25 edges a period from about 13 ns on, and
+sample 13 gave no figure because its trim procedure ended in an error (an
+earlier ``signoff sim`` of the bench counted 3.94 on it).
+``edge_spread_corners`` shares the bench's samples at ss_cold and failed on
+both.
 
-The mechanism was read on another sample of the same kind: the hand-over of
-one branch (its window's fall) comes about 27 ps closer to its data edge
-than two phase steps, the branch's pull-down holds the combined node low for
-only about 130 ps, the node reaches only 0.17 V, and the sense, drive and
-buffer stages swallow the pulse. The circuit is not mended yet; both rows
-stand in ``signoff/pending``.
+We read the cause on seed 15 in the spread bench's deck run outside signoff
+with the combiner's inner nodes saved, every trim code at 32. ph6 and ph8
+fell 187 ps apart, against about 214 ps for two phase steps. The window path
+(data inverter, window bank at code 0 and window gate) took 172 to 176 ps
+and the data path 115 to 120 ps, so the hand-over at window6 led data_b0's
+rise by only 126 ps. The stop and the data edge then shut the pull-down's
+PMOS stack about 50 ps after the hand-over. The pull-down's gate reached only
+0.86 V, the node only 0.22 V, node_b only 0.74 V, and the drive never
+switched. Seed 33 lost edges with leads of 129 to 133 ps.
 
+Three mends were tried on the same samples:
+
+1. The window banks were taken out. The window path fell to 123 ps and
+   every lead grew by about 50 ps, but the node's high pulse was lost
+   instead. With its gate now fully up, the pull-down lets go of the node
+   through the 0.7 um release device only about 170 ps after the data edge,
+   and the next hand-over came about two phase steps after that edge. In
+   ``signoff sim`` of the spread bench at ss_cold, six of the first nine
+   samples lost edges with every code at mid (samples 2, 4, 5, 6, 7 and 9 at
+   3.71, 3.50, 2.00, 3.00, 3.50 and 3.33 a period). Dropped.
+2. The pull-down's stop device and opening-window device went from 3 to
+   6 um. All fifteen samples kept four edges and trimmed to 0.63 to 1.66 ps
+   at ss_cold, but with every trim code at 63 the range bench at ss_cold gave
+   two edges a period. The larger opening device adds its drain to the
+   pull-down's gate and slows the release, so the node's high pulse after a
+   late data edge fell to 130 to 140 ps. Dropped, because it lost
+   ``trim_ends_full_rate``.
+3. The stop device alone went from 3 to 6 um (``tristate_branch``, Md1b).
+   It charges the pull-down's gate fully in the short time before the stop
+   and the data edge shut the stack. The node's low pulse on seed 15's
+   short branch widened from 128 to 186 ps. On the same decks without
+   mismatch, every trim code at 63, the high pulse fell from 176 to 182 ps to
+   146 to 151 ps. Full rate was lost near 140 ps, as attempt 2 showed.
+   In ``signoff sim`` of the spread bench at ss_cold on the working tree of
+   this change (extracted core) all fifteen samples kept four edges with
+   every code at mid and after the trim, and trimmed to 0.32 to 2.22 ps. The
+   range bench kept full rate at trim codes 0 and 63 at every corner, with
+   the smallest swing 0.78 V at code 63, ss_cold. Kept.
+
+Both sides of the node now have margin at ss_cold and (15,63), but not much:
+a pair of phase steps (about 428 ps) must hold a low and a high pulse that
+the sense, drive and buffer pass at ss_cold, plus the trim bank's range
+there (about 95 ps from code 0 to 63) and the mismatch of the phases. On
+these decks full rate was lost below about 140 ps of high pulse, and at 150
+ps of low pulse but not at 172 ps. A larger sense inverter (8/4 um for 4/2
+um) did not lower those widths.

@@ -530,3 +530,9 @@ failing case and what was done.
      - major
      - Own first step, three corrections; longer ranges broke ss_cold.
      - ``edge_spread_corners``; ``spread_seed_46``.
+   * - LF5
+     - At ss_cold and (15,63) mismatch samples 13 and 15 lost rf_out edges.
+       A hand-over 126 ps before its data edge left the node at 0.22 V.
+     - major
+     - Pull-down stop device 3 to 6 um.
+     - ``full_rate_mismatch``; ``edge_spread_corners``.

@@ -47,8 +47,8 @@ C {lab_pin.sym} 20 170 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l22 lab=data_b}
 C {lab_pin.sym} 20 230 0 0 {name=l23 lab=down_stack}
 C {lab_pin.sym} 20 200 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=Md1b l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {spare phase high lets it open whatever the data phase, 3 um} 440 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=Md1b l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {spare phase high lets it open whatever the data phase. 6 um, because at ss_cold the stop and the data edge can shut this stack about 50 ps after the hand-over, and 3 um then left the gate at 0.86 V and the node at 0.22 V} 440 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 170 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 180 200 0 0 {name=l26 lab=stop}
 C {lab_pin.sym} 220 230 0 0 {name=l27 lab=down_stack}

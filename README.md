@@ -163,7 +163,9 @@ The codes are set once, on a tester, from the DCO's pins alone:
    in the middle of its slot whatever the paths' latency and ro_clk's buffer
    delay. An edge within an eighth of a quarter period of a boundary is
    refused, and so is a ring period between two boundaries that does not
-   hold four edges.
+   hold four edges. A part whose rf_out loses an edge in any ring period
+   (fewer than four rising edges a period) can't be trimmed and is
+   rejected.
 2. Move path 0's code by 16 and measure again: the slot whose edge moves is
    path 0's, and the next three slots belong to phases 4, 8 and 12. Each
    edge's time in its slot is the delay of its path, and path 0's change
@@ -179,8 +181,10 @@ The codes are set once, on a tester, from the DCO's pins alone:
    again, correct a third time from that measurement, and keep the codes.
 
 A later edge needs a lower code. The `spread` bench runs exactly this
-procedure on ten mismatch samples at each of tt, ss_cold and ff_hot, at the
-code that the search gives at that corner, inside one simulation per sample,
+procedure on ten mismatch samples at tt and ff_hot and fifteen at ss_cold,
+at the code that the search gives at that corner, inside one simulation per
+sample, and counts rf_out's rising edges a ring period with every code at
+mid and after the trim,
 and `make trim_temperature` keeps the codes of six samples at -20 C, 85 C,
 1.08 V and 1.32 V and writes the record in `doc/trim_temperature.rst`. The
 bank's step and linearity come from `benches/trim_step.tcl`, which sweeps
