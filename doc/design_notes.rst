@@ -924,7 +924,17 @@ Three mends were tried on the same samples:
    this change (extracted core) all fifteen samples kept four edges with
    every code at mid and after the trim, and trimmed to 0.32 to 2.22 ps. The
    range bench kept full rate at trim codes 0 and 63 at every corner, with
-   the smallest swing 0.78 V at code 63, ss_cold. Kept.
+   the smallest swing 0.78 V at code 63, ss_cold. Kept. Seeds 15 and 33,
+   the two draws that had lost edges, kept four edges a period from 10 to
+   22 ns in the spread bench's deck run outside signoff with every trim
+   code at 0, with every code at 63, and with the short branch's path alone
+   at code 0 (node pulses at least 136 ps low and 135 ps high), and so did
+   seeds 1 to 9 at mid code. Run T (``.ci/run`` on a clean clone of commit
+   d1f6077, extracted core) gives four edges on all fifteen samples at
+   ss_cold, edge spreads of 0.32 to 2.22 ps on the row's ten samples there
+   (0.55 to 1.26 ps on samples 11 to 15), 0.24 to 2.35 ps at ff_hot and 0.50
+   to 1.13 ps at tt, full rate at both trim ends at every corner, and 3.91 mW
+   at tt, against 3.86 mW before.
 
 Both sides of the node now have margin at ss_cold and (15,63), but not much:
 a pair of phase steps (about 428 ps) must hold a low and a high pulse that

@@ -30,10 +30,9 @@ the same wire as its twin.
 
 ## Results
 
-Every transistor figure below comes from run P, `.ci/run` on a clean clone of
-commit d817403 with an empty HOME and nothing beside it: `signoff run` on
-`signoff/ring_core.toml` and `signoff/dco.toml`. Every figure that run P
-shares with the earlier run N (commit c254ea0) read the same in both. The ring core is extracted
+Every transistor figure below comes from run T, `.ci/run` on a clean clone of
+commit d1f6077 with an empty HOME and nothing beside it: `signoff run` on
+`signoff/ring_core.toml` and `signoff/dco.toml`. The ring core is extracted
 from its layout in every bench, and the bias, DAC, combiner and buffer are
 simulated from their schematics, so "extracted core" in the table means
 exactly that. Codes found by the search stand beside their frequencies.
@@ -50,16 +49,17 @@ edge of en.
 |---|---|---|---|---|---|---|
 | main_typical, output at (13,56) | 2.438 to 2.442 GHz | 2.4400 |  |  | extracted core |  |
 | main_settled (project), 22 to 32 ns into the main record | 2.438 to 2.442 GHz | 2.4400 |  |  | extracted core |  |
-| power at 2.44 GHz | at most 4 mW | 3.86 |  |  | extracted core |  |
+| power at 2.44 GHz | at most 4 mW | 3.91 |  |  | extracted core |  |
 | main_every_corner, after the search | 2.438 to 2.442 GHz | 2.4400 (13,56) | 2.3835 (15,63) | 2.4398 (10,11) | extracted core | ss_cold unmet |
 | range_lowest_code, (0,0) | at most 2.402 GHz | 1.538 | 1.404 | 1.724 | extracted core |  |
 | range_highest_code, (15,63) | at least 2.480 GHz | 2.566 | 2.384 | 2.820 | extracted core | ss_cold unmet |
-| medium_step at coarse 8 | 0.5 to 1.8 MHz | 1.130 | 1.085 | 1.202 | extracted core |  |
-| supply_pushing, at the searched code | at most 80 MHz/V | 16.2 | 26.4 | 17.2 | extracted core | ss_cold at (15,63) |
+| medium_step at coarse 8 | 0.5 to 1.8 MHz | 1.130 | 1.085 | 1.201 | extracted core |  |
+| supply_pushing, at the searched code | at most 80 MHz/V | 16.2 | 26.4 | 16.7 | extracted core | ss_cold at (15,63) |
 | startup | at most 20 ns | 0.29 | 0.33 | 0.25 | extracted core | ff_hot at -20 C: 0.29 |
 | dac_headroom at 1.08 V | at least 0.25 V | 0.336 | 0.256 | 0.430 | extracted core |  |
-| edge_spread, 10 mismatch samples | at most 5 ps | 0.48 to 1.12 |  |  | extracted core |  |
-| edge_spread_corners (project), 10 mismatch samples at the searched code | at most 5 ps |  | 0.36 to 2.53 | 0.35 to 4.49 | extracted core | ff_hot: two samples with paths at codes 0 and 63 |
+| edge_spread, 10 mismatch samples | at most 5 ps | 0.50 to 1.13 |  |  | extracted core |  |
+| edge_spread_corners (project), 10 mismatch samples at the searched code | at most 5 ps |  | 0.32 to 2.22 | 0.24 to 2.35 | extracted core | ff_hot: two samples with paths at codes 0 and 63; ss_cold samples 11 to 15 of the same bench 0.55 to 1.26 |
+| full_rate_mismatch (project), 15 mismatch samples at (15,63), every trim code at mid and after the trim | 4 edges a ring period |  | 4 |  | extracted core |  |
 | phase_noise (stretch, estimate from .noise) | at most -85 dBc/Hz | -86.9 |  |  | extracted core | gain from two runs |
 | dac_compliance (project) | at least 0.99 | 0.9980 | 0.9987 | 0.9964 | extracted core |  |
 | trim_ends_full_rate (project) | 4 edges a ring period | 4 | 4 | 4 | extracted core | (15,63), every trim code at 0 and at 63 |
@@ -79,27 +79,27 @@ still the open problem: at ss_cold the highest code gives 2.384 GHz with vring
 at the 0.82 V that the DAC headroom allows, so neither 2.44 GHz nor 2.48 GHz
 is reachable there. Four attempts and what limits the ring are in the design
 notes and in `signoff/pending`; most of a ring node's load is device charge,
-not wire. The edge trim meets the edge-spread row at tt and at ss_cold and
-ff_hot (project row `edge_spread_corners`), but its falling edges are not
-trimmed yet (review case SR2), and its range is short at ff_hot: on samples 4
+not wire. The edge trim meets the edge-spread row at tt, ss_cold and ff_hot
+(project row `edge_spread_corners`). At ss_cold and (15,63) all fifteen
+mismatch samples of `full_rate_mismatch` keep four rising rf_out edges a
+ring period with every trim code at mid and after the trim, but the
+combined node has little margin there on either side (design notes, "Lost
+output edge at ss_cold"). The falling edges are not trimmed yet (review
+case SR2), and the trim's range is short at ff_hot: on samples 4
 and 9 two paths end at codes 0 and 63, and seed 46, beyond the row's ten
 samples, keeps 10.58 ps (a single run of the spread bench outside signoff on
 commit d817403, extracted core). Three longer ranges that were tried broke
 ss_cold (design notes, "Trim range extensions at the corners").
 
 The drawn core alone (`signoff/ring_core.toml`) is DRC clean and LVS matched
-in run P, starts within 0.3 ns at every corner on the ring bench, and its
+in run T, starts within 0.3 ns at every corner on the ring bench, and its
 planted layout fault (two phase outputs of each odd restorer swapped) is
 caught by LVS. The planted circuit fault `no_kick` is caught by `kick_pair` in
-the same run. Run P ended in SIGNOFF FAIL for `signoff/dco.toml` on one item
-only: `signoff/pending` still listed `edge_spread_corners`, which that run
-met, and the next commit removed the row. Run Q, a clean clone of that
-commit (de2eab5, the pending row and documents changed only), ended in
-SIGNOFF PASS for the core and SIGNOFF OPEN for the DCO with every figure
-as in run P. Run P took 49.8 minutes on 8 cores and 321.2 CPU-minutes for
-the whole CI as `.ci/run` prints it, and run Q 52.7 minutes and 345.5
-CPU-minutes, over the CI budget of "Ring DCO architecture", section Benches;
-`signoff/pending` (ci_budget) gives each bench's share.
+the same run. Run T ended in SIGNOFF PASS for the core and SIGNOFF OPEN for
+the DCO. Its times are not a measure of the CI, because other simulations
+shared the machine during the run; `signoff/pending` (ci_budget) gives the
+CI's time from run S, with the same benches on the commit before, over the
+CI budget of "Ring DCO architecture", section Benches.
 
 ## Running it
 
