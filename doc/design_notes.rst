@@ -883,9 +883,10 @@ counted outside the row) found seeds 15 and 33 losing edges, so the row keeps
 15 samples. In run S (``.ci/run`` on a clean clone of commit 0082bb0,
 extracted core) sample 15 gave 3.25 edges a period from about 13 ns on, and
 sample 13 gave no figure because its trim procedure ended in an error (an
-earlier ``signoff sim`` of the bench counted 3.94 on it).
-``edge_spread_corners`` shares the bench's samples at ss_cold and failed on
-both.
+earlier ``signoff sim`` of the bench counted 3.94 on it). Neither part
+could be trimmed, and both this row and ``edge_spread_corners`` stood in
+``signoff/pending``. ``edge_spread_corners`` judges the bench's first ten
+samples at ss_cold, so its figure there never included samples 13 and 15.
 
 We read the cause on seed 15 in the spread bench's deck run outside signoff
 with the combiner's inner nodes saved, every trim code at 32. ph6 and ph8
