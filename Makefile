@@ -18,10 +18,16 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 sim: all
 	signoff sim signoff/dco.toml main --corner tt
 
+# The drawn core's sign-off runs beside the DCO's, so that its three ring
+# runs overlap the DCO's many; its report is printed after the DCO's.
 test: all
 	tclsh tests/all.tcl
-	signoff run signoff/ring_core.toml
-	signoff run signoff/dco.toml
+	@mkdir -p build
+	signoff run signoff/ring_core.toml > build/ring_core_signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/dco.toml; dco=$$?; \
+	wait $$core; status=$$?; \
+	echo; echo "signoff run signoff/ring_core.toml"; cat build/ring_core_signoff.log; \
+	test $$dco -eq 0 && test $$status -eq 0
 
 skewed: all
 	tclsh benches/skewed.tcl

@@ -13,8 +13,10 @@
 * finds, and the highest code 86 mV above the lowest code's, within 4 mV of
 * its own at every corner. The lowest code needs the longest record for four
 * ring periods after 12 ns at ss_cold. The trim ends start from the highest
-* code's vring and only count edges over whole ring periods, so their records
-* are shorter.
+* code's running vring, so the ring and the bias start settled, and they
+* only count edges over whole ring periods from 6 ns, when the ring's own
+* start has died away to within 0.1 % of its period, so their records are
+* shorter.
 .tran 5p 26n
 .control
 tran 5p 8n
@@ -41,7 +43,7 @@ alterparam trim_code4=63
 alterparam trim_code8=63
 alterparam trim_code12=63
 reset
-tran 5p 20n
+tran 5p 14n
 write range_trim63.raw
 
 * every trim code at 0
@@ -50,6 +52,6 @@ alterparam trim_code4=0
 alterparam trim_code8=0
 alterparam trim_code12=0
 reset
-tran 5p 20n
+tran 5p 14n
 write range_trim0.raw
 .endc

@@ -4,7 +4,6 @@
 source [file join [file dirname [info script]] trim_edges.tcl]
 
 set folder $env(SIGNOFF_DIR)
-set t_enable 6e-9
 
 # nominal bank step at tt (trim_step bench), which only the check of path 0's move uses
 set step 1.12e-12
@@ -24,9 +23,22 @@ if {$corner eq "tt"} {
 puts "coarse_code = [dict get $code coarse_code]"
 puts "medium_code = [dict get $code medium_code]"
 
+# The run starts settled, as the main bench does: en high from the DC point,
+# the bias at its settled value and the ring released from its kicked state
+# at 0, with vring started at its running value at that code without
+# mismatch (the tune bench's runs). A sample's own vring differs by a few
+# millivolts, which moves the ring period slowly and the path delays against
+# their mean by far less than the settling tolerance. The path delays settle
+# within about six ring periods of the start, where an enable from the
+# latched ring took 16 ns after the enable, through the bias kick that en
+# gives (design notes, "Shorter bench runs").
+set vring {tt 0.734 ss_cold 0.824 ff_hot 0.621}
+set t_start 0.0
+set trim::first_wait 6e-9
+
 set deck [file join $folder spread.sp]
 trim::write_deck $deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-    [dict merge $code [dict create t_enable $t_enable]]
+    [dict merge $code [dict create vring_start [dict get $vring $corner]]] 1
 cd $folder
 set trim::vdd $env(SIGNOFF_VDD)
 set trim::raw_file [file join $folder spread.raw]
@@ -38,13 +50,13 @@ session::open_deck $deck [file join $folder spread.log]
 # A part that loses an edge can't be trimmed: it gets the count and no
 # spread, and its spread row fails for want of the figure. A procedure that
 # fails while the output runs at full rate fails the run.
-if {[catch {trim::procedure $t_enable $step} result options]} {
-    set from [expr {$trim::changed == $t_enable ? $t_enable + 4e-9 : $trim::changed}]
+if {[catch {trim::procedure $t_start $step} result options]} {
+    set from [expr {$trim::changed == $t_start ? $t_start + 4e-9 : $trim::changed}]
     if {[catch {trim::count_since $from [expr {$session::time + 2 * $trim::period}]} count]
         || abs($count - 4) <= 0.01} {
         return -options $options $result
     }
-    set codes [expr {$trim::changed == $t_enable ? "every trim code at mid" : "the codes set at [format %.3f [expr {$trim::changed * 1e9}]] ns"}]
+    set codes [expr {$trim::changed == $t_start ? "every trim code at mid" : "the codes set at [format %.3f [expr {$trim::changed * 1e9}]] ns"}]
     puts "spread: $result"
     puts "spread: the output loses edges with $codes, so the part can't be trimmed"
     puts [format "edges_per_period = %.2f" $count]
@@ -52,7 +64,9 @@ if {[catch {trim::procedure $t_enable $step} result options]} {
     exit 0
 }
 lassign $result intervals codes
-set trimmed [trim::count_since $trim::changed [expr {$session::time + 2 * $trim::period}]]
+# over the record since the last code change, run on to four ring periods
+# after it where the last settling ended sooner
+set trimmed [trim::count_since $trim::changed [expr {max($session::time, $trim::changed + 4 * $trim::period)}]]
 session::close_deck
 puts [format "trimmed_edges_per_period = %.2f" $trimmed]
 puts [format "edges_per_period = %.2f" [expr {min($trim::untrimmed_count, $trimmed)}]]

@@ -23,6 +23,7 @@ namespace eval trim {
     variable period 1.6e-9
     variable changed 0.0
     variable untrimmed_count {}
+    variable first_wait 10e-9
 }
 
 # The main code (for 2.440 GHz at tt) as the main bench sets it
@@ -37,11 +38,17 @@ proc trim::main_code {} {
     return [dict create coarse_code $coarse medium_code $medium]
 }
 
-# A deck of the whole DCO without a control block, for a pipe session
-proc trim::write_deck {deck header netlist params} {
+# A deck of the whole DCO without a control block, for a pipe session. With
+# settled 1 it starts as the main bench does (settled.sp): en high from the
+# DC point and the ring released from its kicked state at 0, so params must
+# give vring_start.
+proc trim::write_deck {deck header netlist params {settled 0}} {
     variable benches
     set lines [list "* [file rootname [file tail $deck]]" ".include $header" ".include $netlist" \
         ".include [file join $benches stimulus.sp]" ".include [file join $benches dut.sp]"]
+    if {$settled} {
+        lappend lines ".include [file join $benches settled.sp]"
+    }
     dict for {key value} $params {
         lappend lines ".param $key=$value"
     }
@@ -367,9 +374,14 @@ proc trim::identify {delays codes step} {
     set_codes $moved $vdd
     set from $session::time
     set trim::changed $from
-    session::advance [expr {$from + 2.5 * $period}]
-    set raw [session::snapshot $raw_file {v(rf_out) v(ro_clk)}]
-    set rows [periods $raw $vdd $from]
+    # the first whole ring period after the move, looked for a quarter
+    # period at a time from one and a quarter periods on
+    set rows {}
+    for {set quarters 5} {$quarters <= 10 && ![llength $rows]} {incr quarters} {
+        session::advance [expr {$from + $quarters * $period / 4.0}]
+        set raw [session::snapshot $raw_file {v(rf_out) v(ro_clk)}]
+        set rows [periods $raw $vdd $from]
+    }
     if {![llength $rows]} {
         error "identify: no whole ring period after the code move"
     }
@@ -420,10 +432,10 @@ proc trim::delay_spread {delays} {
     return [meas::spread $gaps]
 }
 
-# Run on, a period at a time, until two periods after a time agree in each
-# path's delay against their mean, which is what sets the spread (the ring
-# period itself settles much more slowly). Returns the mean delays and
-# intervals of those two periods.
+# Run on, a quarter period at a time, until two periods after a time agree
+# in each path's delay against their mean, which is what sets the spread
+# (the ring period itself settles much more slowly). Returns the mean delays
+# and intervals of those two periods.
 proc trim::settle {after label wait} {
     variable vdd
     variable raw_file
@@ -431,7 +443,7 @@ proc trim::settle {after label wait} {
     variable max_periods
     variable period
     set now [expr {$after + $wait}]
-    for {set tries 0} {$tries <= $max_periods} {incr tries} {
+    for {set tries 0} {$tries <= 4 * $max_periods} {incr tries} {
         session::advance $now
         set raw [session::snapshot $raw_file {v(rf_out) v(ro_clk)}]
         set rows [trim::periods $raw $vdd $after]
@@ -445,7 +457,7 @@ proc trim::settle {after label wait} {
                              [trim::mean_lists [lmap row $last {trim::row_intervals $row}]]]
             }
         }
-        set now [expr {$now + ([llength $rows] ? [lindex $rows end 1] : 1.6e-9)}]
+        set now [expr {$now + ([llength $rows] ? [lindex $rows end 1] : 1.6e-9) / 4.0}]
     }
     error "$label: the path delays did not settle within $max_periods ring periods"
 }
@@ -512,16 +524,21 @@ proc trim::choose {delays codes steps} {
 # correct twice more with each path's step as the first correction showed
 # it. The first correction takes the part's step at its corner rather than
 # the nominal 1.12 ps, because the bank's step is about twice as large at
-# ss_cold as at ff_hot. Prints each stage and returns the final intervals
-# and codes; trim::changed holds the time of the last code change.
+# ss_cold as at ff_hot. A correction that leaves every code as it is ends
+# the procedure, since measuring the same codes again gives nothing new.
+# t_enable is where the ring starts: an enable, or 0 for a settled start.
+# Prints each stage and returns the final intervals and codes;
+# trim::changed holds the time of the last code change.
 proc trim::procedure {t_enable step} {
     variable vdd
     variable mid_code
     variable changed
     variable untrimmed_count
+    variable first_wait
+    variable period
     set codes [lrepeat 4 $mid_code]
     set changed $t_enable
-    lassign [settle $t_enable untrimmed 10e-9] delays intervals
+    lassign [settle $t_enable untrimmed $first_wait] delays intervals
     set untrimmed_count [count_since [expr {$t_enable + 4e-9}] $session::time]
     puts [format "untrimmed_edges_per_period = %.2f" $untrimmed_count]
     if {abs($untrimmed_count - 4) > 0.01} {
@@ -541,7 +558,7 @@ proc trim::procedure {t_enable step} {
     set next [choose $delays $codes $steps]
     set_codes $next $vdd
     set changed $session::time
-    lassign [settle $session::time first 3.5e-9] new_delays intervals
+    lassign [settle $session::time first [expr {2 * $period}]] new_delays intervals
     report first $intervals $next
 
     # a path that did not move takes the mean step of the others
@@ -556,10 +573,15 @@ proc trim::procedure {t_enable step} {
     }
     set delays $new_delays
     foreach label {second third} {
-        set next [choose $delays $next $steps]
+        set codes $next
+        set next [choose $delays $codes $steps]
+        if {$next eq $codes} {
+            puts "$label: the codes stay as they are, so the part is trimmed"
+            break
+        }
         set_codes $next $vdd
         set changed $session::time
-        lassign [settle $session::time $label 3.5e-9] delays intervals
+        lassign [settle $session::time $label [expr {2 * $period}]] delays intervals
         report $label $intervals $next
     }
     return [list $intervals $next]

@@ -1,5 +1,5 @@
-# tune: coarse-then-medium search for 2.440 GHz on the transistors, seeded by
-# a fit, then supply pushing at the code found
+# tune: coarse-then-medium search for 2.440 GHz on the transistors, then
+# supply pushing at the code found
 source [file join [file dirname [info script]] dco_run.tcl]
 
 set target 2.440e9
@@ -18,71 +18,40 @@ proc code_of {units} {
     return [list $coarse $medium]
 }
 
-# Seed: one run stepping through three coarse codes at medium 32, each read
-# over seven nanoseconds (two ring periods at least). A code step kicks the
-# cascode bias as en does, so these frequencies only place the search, and
-# the vring readings give each clean run its first guess.
-set seeds {4 9 14}
-set windows {{5e-9 12e-9} {17e-9 24e-9} {29e-9 36e-9}}
-set seed_params [dict create coarse_code 4 medium_code 32 coarse_code1 9 medium_code1 32 \
-    coarse_code2 14 medium_code2 32 t_code1 12n t_code2 24n vring_start 0.7]
-set raw [dco::run tune_seed $seed_params 36n {v(rf_out) v(xdut.vring)} 0]
-set time [meas::vector $raw time]
-set fit {}
-set ring_fit {}
-foreach coarse $seeds window $windows {
-    lassign $window from to
-    set frequency [dco::frequency $raw $vdd $from $to 9]
-    lappend fit [list [units $coarse 32] $frequency]
-    lappend ring_fit [list [units $coarse 32] [meas::average $time [meas::vector $raw v(xdut.vring)] $from $to]]
-    puts [format "seed (%d,32): f = %.6f GHz" $coarse [expr {$frequency / 1e9}]]
+# The search starts at the code that it picks at the corner on the present
+# circuit (README, Results), with vring's running value there, and a first
+# 8 ns run finds that value again before the first clean run. A start that
+# is off costs runs and not accuracy: every run moves the code by its own
+# frequency error over the slope, until the code repeats. The slope is the
+# medium step (1.085 to 1.201 MHz at coarse 8 in the step bench) until two
+# runs give their own secant. A corner with no entry starts at the middle
+# of the range.
+set start {tt {13 56 0.734} ss_cold {15 63 0.824} ff_hot {10 11 0.621}}
+set corner $env(SIGNOFF_CORNER)
+if {[dict exists $start $corner]} {
+    lassign [dict get $start $corner] coarse medium ring_start
+} else {
+    lassign {8 0 0.7} coarse medium ring_start
 }
+set medium_slope 1.1e6
+# vring rises about 0.1 mV a medium unit (86 mV from (0,0) to (15,63) in
+# the range bench), which places each later run's start
+set ring_slope 0.1e-3
 
-# quadratic through the three seeds, solved for the target by Newton steps
-proc fitted {fit units} {
-    set sum 0.0
-    foreach point $fit {
-        lassign $point ui fi
-        set term $fi
-        foreach other $fit {
-            set uj [lindex $other 0]
-            if {$uj != $ui} {
-                set term [expr {$term * ($units - $uj) / double($ui - $uj)}]
-            }
-        }
-        set sum [expr {$sum + $term}]
-    }
-    return $sum
-}
-proc slope {fit units} {
-    expr {([fitted $fit [expr {$units + 1.0}]] - [fitted $fit [expr {$units - 1.0}]]) / 2.0}
-}
-set guess [lindex $fit 1 0]
-for {set i 0} {$i < 20} {incr i} {
-    set guess [expr {$guess + ($target - [fitted $fit $guess]) / [slope $fit $guess]}]
-}
-# A target outside the code range leaves the search at the end code, whose
-# frequency is then reported and judged.
-if {$guess < 0 || $guess > [units 15 63]} {
-    puts [format "the fit puts 2.44 GHz at %.1f units, outside the code range" $guess]
-    set guess [expr {max(0, min([units 15 63], $guess))}]
-}
-
-# Clean runs, each from its own settled start: the fit's slope corrects
-# each one until the code repeats. Only these frequencies are reported. The
-# first run finds its vring with a first 8 ns run from the seed fit's, and
-# each later one starts from the run before, moved along the fit.
+# Clean runs, each from its own settled start. The first finds its vring
+# with a first 8 ns run, and each later one starts from the run before,
+# moved along the ring slope. Only these frequencies are reported.
 set tried {}
 proc run_code {coarse medium} {
-    global tried vdd stop settle ring_fit
+    global tried vdd stop settle ring_start ring_slope
     set units [units $coarse $medium]
     set name tune[llength $tried]
     set params [dict create coarse_code $coarse medium_code $medium]
     if {![llength $tried]} {
-        set raw [dco::run $name [dict merge $params [dict create vring_start [format %.4f [fitted $ring_fit $units]]]] $stop]
+        set raw [dco::run $name [dict merge $params [dict create vring_start $ring_start]] $stop]
     } else {
         lassign [lindex $tried end] before - - - ring
-        set guess [expr {$ring + [fitted $ring_fit $units] - [fitted $ring_fit $before]}]
+        set guess [expr {$ring + ($units - $before) * $ring_slope}]
         set raw [dco::settled_run $name $params $guess $stop $settle]
     }
     set frequency [dco::frequency $raw $vdd $settle]
@@ -92,15 +61,34 @@ proc run_code {coarse medium} {
     puts [format "run %d: code (%d,%d) f = %.6f GHz" [llength $tried] $coarse $medium [expr {$frequency / 1e9}]]
     return $frequency
 }
-set next $guess
-for {set step 0} {$step < 3} {incr step} {
-    lassign [code_of $next] coarse medium
-    if {[lsearch -exact -index 0 $tried [units $coarse $medium]] >= 0} {
+
+# the secant of the last two runs, or the medium step before there are two
+proc slope {} {
+    global tried medium_slope
+    if {[llength $tried] >= 2} {
+        lassign [lindex $tried end-1] u1 f1
+        lassign [lindex $tried end] u2 f2
+        if {$u1 != $u2 && ($f2 - $f1) / ($u2 - $u1) > 0.2 * $medium_slope} {
+            return [expr {($f2 - $f1) / double($u2 - $u1)}]
+        }
+    }
+    return $medium_slope
+}
+
+# A target outside the code range leaves the search at the end code, whose
+# frequency is then reported and judged.
+set last [units 15 63]
+for {set step 0} {$step < 4} {incr step} {
+    set units [units $coarse $medium]
+    if {[lsearch -exact -index 0 $tried $units] >= 0} {
         break
     }
     set frequency [run_code $coarse $medium]
-    set units [units $coarse $medium]
-    set next [expr {$units + ($target - $frequency) / [slope $fit $units]}]
+    set next [expr {$units + ($target - $frequency) / [slope]}]
+    if {$next < 0 || $next > $last} {
+        puts [format "the search puts 2.44 GHz at %.1f units, outside the code range" $next]
+    }
+    lassign [code_of [expr {max(0, min($last, $next))}]] coarse medium
 }
 
 # the nearest code found

@@ -74,17 +74,19 @@ lassign [trim_end [run_raw range_high] $settle] per_period swing
 puts [format "edges_per_period_trim32 = %.4f" $per_period]
 puts [format "swing_trim32_v = %.4f" $swing]
 
+# The trim ends' records are counted from 6 ns, as the range deck says.
+set settle_trim 6e-9
 set rates {}
 foreach code {63 0} {
     set raw [run_raw range_trim$code]
-    lassign [trim_end $raw $settle] per_period swing
+    lassign [trim_end $raw $settle_trim] per_period swing
     lappend rates $per_period
     puts [format "edges_per_period_trim%d = %.4f" $code $per_period]
     puts [format "swing_trim%d_v = %.4f" $code $swing]
     if {$per_period == 4.0} {
-        puts [format "f_trim%d_ghz = %.6f" $code [expr {[output_frequency $raw $settle 16] / 1e9}]]
+        puts [format "f_trim%d_ghz = %.6f" $code [expr {[output_frequency $raw $settle_trim 16] / 1e9}]]
     }
-    lassign [leads $raw $settle] close_lead stop_lead
+    lassign [leads $raw $settle_trim] close_lead stop_lead
     puts [format "close_lead_trim%d_ps = %.2f" $code [expr {$close_lead * 1e12}]]
     puts [format "stop_lead_trim%d_ps = %.2f" $code [expr {$stop_lead * 1e12}]]
 }

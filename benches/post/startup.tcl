@@ -1,16 +1,10 @@
-# startup: start time, the kicked pair at the DC point, the code step and the second enable
+# startup: start time, the code step and the second enable
 source [file join [file dirname [info script]] common.tcl]
 
 set raw [run_raw startup]
 set time [meas::vector $raw time]
 set vdd $env(SIGNOFF_VDD)
 set diffs [ring_diffs $raw]
-
-# kicked pair just before enable, as a share of vring
-set before [expr {[lindex [meas::crossings $time [meas::vector $raw en] [expr {$vdd / 2}] -rise] 0] - 0.1e-9}]
-set ring [meas::value_at $time [meas::vector $raw v(xdut.vring)] $before]
-set pair [expr {[meas::value_at $time [meas::vector $raw v(xdut.xcore.p8)] $before] - [meas::value_at $time [meas::vector $raw v(xdut.xcore.p0)] $before]}]
-puts [format "kick_pair_ratio = %.4f" [expr {$pair / $ring}]]
 
 # enables, from the 50% crossings of en
 set enable [meas::vector $raw en]

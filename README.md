@@ -107,7 +107,7 @@ CI budget of "Ring DCO architecture", section Benches.
 |---|---|
 | `make sim` | The main job: the whole DCO at tt from a settled start, prints `f_out_ghz` and `power_mw` |
 | `make` | Netlists of the schematics, and the drawn core's GDS and LVS netlist (`make layout`) |
-| `make test` | The tcltest suites of `meas/`, then `signoff run` on `signoff/ring_core.toml` and `signoff/dco.toml` |
+| `make test` | The tcltest suites of `meas/`, then `signoff run` on `signoff/dco.toml` with `signoff run` on `signoff/ring_core.toml` beside it, whose report follows the DCO's |
 | `make skewed` | The crossed-corner sweep (sf and fs at -20 and 85 C and 1.08 and 1.32 V, ss with bcs and ff with wcs passives, both extreme codes), recorded in `doc/skewed.rst` |
 | `make trim_temperature` | Trim codes of six mismatch samples set at 27 C and 1.2 V and kept at -20 and 85 C and at 1.08 and 1.32 V, recorded in `doc/trim_temperature.rst` |
 | `make plot` | The picture of the drawn core, `doc/ring_core.png`, from the GDS by KLayout's Python (`layout/plot.py`) |
