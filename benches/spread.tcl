@@ -1,6 +1,6 @@
 # spread: the four combined-edge intervals of one mismatch sample, untrimmed
-# and after three trim corrections set from the DCO's pins alone, all in one
-# ngspice run so that the sample and the running ring are kept
+# and after up to three trim corrections set from the DCO's pins alone, all
+# in one ngspice run so that the sample and the running ring are kept
 source [file join [file dirname [info script]] trim_edges.tcl]
 
 set folder $env(SIGNOFF_DIR)

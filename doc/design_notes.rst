@@ -723,9 +723,9 @@ tt and (14,6), vring started at 0.70, 0.74 and 0.78 V against its running
 found by a first 8 ns run or taken from the run before. The range bench
 starts its highest code 86 mV above the lowest code's running vring and the
 step bench medium 63 6.5 mV above medium 0's. The tune bench starts its
-first clean run from a guess fitted to its seed run (within 2 mV at every
-corner) and a first 8 ns run, and each later run from the run before, which
-it repeats from the running value when the start was more than 0.5 mV off.
+first clean run from a first 8 ns run, and each later run from the run
+before, which it repeats from the running value when the start was more
+than 0.5 mV off.
 Every other reading fails beyond 10 mV. At ss_cold a first run from a rough
 guess stops 2.7 mV short, about 0.4 MHz at the output.
 
@@ -944,3 +944,72 @@ there (about 95 ps from code 0 to 63) and the mismatch of the phases. On
 these decks full rate was lost below about 140 ps of high pulse, and at 150
 ps of low pulse but not at 172 ps. A larger sense inverter (8/4 um for 4/2
 um) did not lower those widths.
+
+Shorter bench runs
+------------------
+The whole CI of commit c76449a did not finish inside CI's 120 minutes. Its
+runs were those of run S (330.0 CPU-minutes on this machine), but this
+machine's speed varies. Run U, ``.ci/run`` on a clean clone of commit
+07df110 with nothing else running, was left unfinished when its session
+ended; its spread runs took 817 s on average at tt and 851 s on the seven
+that it finished at ss_cold, where run S's 35 spread runs averaged 306 s. No row, corner or sample was
+cut. The runs are shorter:
+
+- The spread bench enabled the DCO at 6 ns from the latched ring, and the
+  path delays then took about 16 ns to settle within 0.1 ps, most of it the
+  ring's recovery from the bias kick that en gives: on ss_cold sample 3 the
+  ring period fell from 2028 to 1714 ps over the first six periods that the
+  bench read. The run now starts settled, as the main bench does, with
+  vring started at the corner's running value without mismatch, and the
+  untrimmed delays settle 9.8 to 12.0 ns into the run. The settling waits
+  go on a quarter period at a time instead of a whole one, path 0's move is
+  read from the first whole ring period after it, a correction that leaves
+  every code as it is ends the procedure, and the trimmed edge count reads
+  the record since the last code change. A run simulates 38 to 39 ns at ss_cold, where it took 53 ns,
+  and 28 to 34 ns at tt and ff_hot. The first 6 ns of the old record, with
+  the ring latched, had cost little, so a run's time fell by less than its
+  record.
+- The tune bench spent a 36 ns seed run stepping three coarse codes and then
+  up to three clean runs. It now starts at the code that it picks at each
+  corner, with the medium step as its slope until two runs give a secant,
+  so at each corner one clean run and the pushing run remain (52 ns of
+  record where 88 to 110 ns had been).
+- The planted fault ``no_kick`` reran the startup bench, 60 ns at every
+  corner, for the one figure that it must fail, read just before the enable
+  at 10 ns. The ``kick_pair`` row now reads the kick bench, a 10.3 ns record.
+- The trim-end runs of the range bench count edges from 6 ns in 14 ns
+  records, where they counted from 12 ns in 20 ns.
+- ``make test`` runs the core's sign-off beside the DCO's.
+
+In single runs outside signoff on the netlists of run T's samples (extracted
+core), the spread bench gave 1.66 ps on ss_cold sample 3 (1.20 before), 0.61
+on ss_cold sample 13 (0.55), 0.66 on tt sample 1 (1.07), 0.65 on ff_hot
+sample 1 (0.37) and 0.31 on ff_hot sample 4, four edges a period in each.
+The untrimmed spreads moved by up to 7 ps (78.8 to 85.7 ps on ss_cold sample
+13); the old runs read the path delays about 16 ns after the enable, inside
+the bias's recovery from it. The tune bench found the same codes at every
+corner, with pushing of 16.19, 26.78 and 16.73 MHz/V at tt, ss_cold and
+ff_hot (16.2, 26.4 and 16.7 in run T).
+
+Run V (``.ci/run`` on a clean clone of commit 86fb5a1, extracted core)
+gives edge spreads of 0.41 to 1.41 ps at tt, 0.53 to 1.67 ps on the row's
+ten samples at ss_cold (0.61 to 1.11 ps on samples 11 to 15) and 0.15 to
+2.23 ps at ff_hot, with ff_hot samples 4 and 9 still ending with paths at
+codes 0 and 63. All fifteen samples at ss_cold keep four edges a period. The
+untrimmed delays settled 8.7 to 13.1 ns into the runs, and 8 of the 35 runs
+ended after their second correction. The search found (13,56), (15,63) and
+(10,11) again, with pushing of 16.2, 26.8 and 16.8 MHz/V, and the trim ends
+kept full rate at every corner. Every other row's figure reads as in run
+T, but for the search's frequencies, which moved by at most 0.02 MHz.
+
+Run V took 84.8 minutes on 8 cores and 615.6 CPU-minutes. The machine ran
+about as slowly as in run U: the main bench took 605 s against 515 s there,
+and step and headroom took 2291 and 1231 s against 2193 and 1322 s. Against
+run U, the spread runs took 487 s on average at tt (817 s in run U) and
+571 s at ss_cold (851 s on the seven that run U finished), and the tune
+bench 2395 s (4335 s). Run W (``.ci/run`` on a clean clone of commit
+f17b88b, which only puts the project rows with long runs of their own
+first, so that their runs no longer start last) gave the same figures in
+67.3 minutes on 8 cores and 503.4 CPU-minutes. The whole CI is still over
+the CI budget of "Ring DCO architecture", section Benches, and stays in
+``signoff/pending`` as ci_budget.

@@ -47,7 +47,7 @@ yet also stand in ``signoff/pending``.
      - major
      - No clamp. I0 stays on vring and kick switches hold the ring latched
        while en is low (see R3).
-     - ``startup`` prints ``kick_pair_ratio`` just before enable (project
+     - ``kick`` prints ``kick_pair_ratio`` just before enable (project
        row ``kick_pair``, at least 0.5); the planted fault ``no_kick`` must
        fail ``kick_pair``. With the kicks removed the ring still starts in
        simulation, so the start time alone does not catch it.
@@ -126,7 +126,7 @@ yet also stand in ``signoff/pending``.
        resolves it on enable; a high-side kick strong enough to beat the
        ring's NMOS would have cost more than 10% of ring speed in dummy
        drains.
-     - ``startup`` at every corner with ``kick_pair_ratio``.
+     - ``startup`` at every corner, and ``kick_pair_ratio`` from ``kick``.
 
 Review of the first release
 ---------------------------
@@ -215,8 +215,8 @@ case.
        about 170.
      - major
      - ``tune`` seeds its search from one run stepping three coarse codes
-       and a quadratic fit, and reads pushing against the run at the
-       corner's supply (four runs instead of up to eight); ``spread`` trims
+       and a quadratic fit (replaced in LF6), and reads pushing against the
+       run at the corner's supply (four runs instead of up to eight); ``spread`` trims
        inside one session per sample (18 CPU-minutes for ten, was 33); the
        highest code of ``range`` runs shorter, and DAC compliance moved to a
        DC bench of its own. The release run (run E of the README) took
@@ -536,3 +536,10 @@ failing case and what was done.
      - major
      - Pull-down stop device 3 to 6 um.
      - ``full_rate_mismatch``; ``edge_spread_corners``.
+   * - LF6
+     - The whole CI did not finish inside CI's 120 minutes; 35 spread runs
+       held over half of its CPU time.
+     - major
+     - Settled spread start, search from its last code, a short kick bench,
+       shorter trim-end records.
+     - ``ci_budget``; bench times printed by ``.ci/run``.

@@ -30,8 +30,8 @@ the same wire as its twin.
 
 ## Results
 
-Every transistor figure below comes from run T, `.ci/run` on a clean clone of
-commit d1f6077 with an empty HOME and nothing beside it: `signoff run` on
+Every transistor figure below comes from run V, `.ci/run` on a clean clone of
+commit 86fb5a1 with an empty HOME and nothing beside it: `signoff run` on
 `signoff/ring_core.toml` and `signoff/dco.toml`. The ring core is extracted
 from its layout in every bench, and the bias, DAC, combiner and buffer are
 simulated from their schematics, so "extracted core" in the table means
@@ -50,15 +50,15 @@ edge of en.
 | main_typical, output at (13,56) | 2.438 to 2.442 GHz | 2.4400 |  |  | extracted core |  |
 | main_settled (project), 22 to 32 ns into the main record | 2.438 to 2.442 GHz | 2.4400 |  |  | extracted core |  |
 | power at 2.44 GHz | at most 4 mW | 3.91 |  |  | extracted core |  |
-| main_every_corner, after the search | 2.438 to 2.442 GHz | 2.4400 (13,56) | 2.3835 (15,63) | 2.4398 (10,11) | extracted core | ss_cold unmet |
+| main_every_corner, after the search | 2.438 to 2.442 GHz | 2.4400 (13,56) | 2.3836 (15,63) | 2.4398 (10,11) | extracted core | ss_cold unmet |
 | range_lowest_code, (0,0) | at most 2.402 GHz | 1.538 | 1.404 | 1.724 | extracted core |  |
 | range_highest_code, (15,63) | at least 2.480 GHz | 2.566 | 2.384 | 2.820 | extracted core | ss_cold unmet |
 | medium_step at coarse 8 | 0.5 to 1.8 MHz | 1.130 | 1.085 | 1.201 | extracted core |  |
-| supply_pushing, at the searched code | at most 80 MHz/V | 16.2 | 26.4 | 16.7 | extracted core | ss_cold at (15,63) |
+| supply_pushing, at the searched code | at most 80 MHz/V | 16.2 | 26.8 | 16.8 | extracted core | ss_cold at (15,63) |
 | startup | at most 20 ns | 0.29 | 0.33 | 0.25 | extracted core | ff_hot at -20 C: 0.29 |
 | dac_headroom at 1.08 V | at least 0.25 V | 0.336 | 0.256 | 0.430 | extracted core |  |
-| edge_spread, 10 mismatch samples | at most 5 ps | 0.50 to 1.13 |  |  | extracted core |  |
-| edge_spread_corners (project), 10 mismatch samples at the searched code | at most 5 ps |  | 0.32 to 2.22 | 0.24 to 2.35 | extracted core | ff_hot: two samples with paths at codes 0 and 63; ss_cold samples 11 to 15 of the same bench 0.55 to 1.26 |
+| edge_spread, 10 mismatch samples | at most 5 ps | 0.41 to 1.41 |  |  | extracted core |  |
+| edge_spread_corners (project), 10 mismatch samples at the searched code | at most 5 ps |  | 0.53 to 1.67 | 0.15 to 2.23 | extracted core | ff_hot: two samples with paths at codes 0 and 63; ss_cold samples 11 to 15 of the same bench 0.61 to 1.11 |
 | full_rate_mismatch (project), 15 mismatch samples at (15,63), every trim code at mid and after the trim | 4 edges a ring period |  | 4 |  | extracted core |  |
 | phase_noise (stretch, estimate from .noise) | at most -85 dBc/Hz | -86.9 |  |  | extracted core | gain from two runs |
 | dac_compliance (project) | at least 0.99 | 0.9980 | 0.9987 | 0.9964 | extracted core |  |
@@ -92,14 +92,18 @@ commit d817403, extracted core). Three longer ranges that were tried broke
 ss_cold (design notes, "Trim range extensions at the corners").
 
 The drawn core alone (`signoff/ring_core.toml`) is DRC clean and LVS matched
-in run T, starts within 0.3 ns at every corner on the ring bench, and its
+in run V, starts within 0.3 ns at every corner on the ring bench, and its
 planted layout fault (two phase outputs of each odd restorer swapped) is
 caught by LVS. The planted circuit fault `no_kick` is caught by `kick_pair` in
-the same run. Run T ended in SIGNOFF PASS for the core and SIGNOFF OPEN for
-the DCO. Its times are not a measure of the CI, because other simulations
-shared the machine during the run; `signoff/pending` (ci_budget) gives the
-CI's time from run S, with the same benches on the commit before, over the
-CI budget of "Ring DCO architecture", section Benches.
+the same run. Run V ended in SIGNOFF PASS for the core and SIGNOFF OPEN for
+the DCO, in 84.8 minutes on 8 cores and 615.6 CPU-minutes. Run W, on commit
+f17b88b, which only puts the project rows with long runs of their own first,
+gave the same figures in 67.3 minutes and 503.4 CPU-minutes. Both are over
+the CI budget of "Ring DCO architecture", section Benches
+(`signoff/pending`, ci_budget). The machine ran slowly during both: the
+benches that the shorter runs left as they were (main, step and headroom)
+took 1.8 to 2.1 times as long as in run S, an earlier whole run on the same
+machine.
 
 ## Running it
 
@@ -178,13 +182,14 @@ The codes are set once, on a tester, from the DCO's pins alone:
 4. Measure again. Each path's own step is its change in delay over its change
    in code. A path whose code did not move takes the mean step of the others.
 5. Correct once more from the second measurement with those steps, measure
-   again, correct a third time from that measurement, and keep the codes.
+   again, correct a third time from that measurement, and keep the codes. A
+   correction that leaves every code as it is ends the procedure there.
 
 A later edge needs a lower code. The `spread` bench runs exactly this
 procedure on ten mismatch samples at tt and ff_hot and fifteen at ss_cold,
 at the code that the search gives at that corner, inside one simulation per
-sample, and counts rf_out's rising edges a ring period with every code at
-mid and after the trim,
+sample from a settled start, and counts rf_out's rising edges a ring period
+with every code at mid and after the trim,
 and `make trim_temperature` keeps the codes of six samples at -20 C, 85 C,
 1.08 V and 1.32 V and writes the record in `doc/trim_temperature.rst`. The
 bank's step and linearity come from `benches/trim_step.tcl`, which sweeps
