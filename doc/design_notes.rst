@@ -981,6 +981,16 @@ cut. The runs are shorter:
   records, where they counted from 12 ns in 20 ns.
 - ``make test`` runs the core's sign-off beside the DCO's.
 
+Three other ways were tried on ss_cold sample 3 in single runs outside
+signoff and dropped. A maximum step of 20 ps in place of 5 ps let the edge
+times jitter by more than the 0.1 ps settling tolerance, so the untrimmed
+stage took 21.2 ns instead of 16.0 and the whole run longer (694 CPU-seconds
+against 619), and the spread moved from 1.20 to 1.57 ps. ngspice's KLU
+solver saved about 6 %, since nine tenths of the time is in the models'
+load and not in the matrix. A first wait of 3 ns after the settled start
+failed in every run, because the slot boundaries need three falls of
+ro_clk; the wait is 6 ns.
+
 In single runs outside signoff on the netlists of run T's samples (extracted
 core), the spread bench gave 1.66 ps on ss_cold sample 3 (1.20 before), 0.61
 on ss_cold sample 13 (0.55), 0.66 on tt sample 1 (1.07), 0.65 on ff_hot
